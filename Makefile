@@ -5,10 +5,14 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := lewt_bias_core lewt_mirror_bank lewt_integrator lewt_comparator lewt_power
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists demo check clean
+.PHONY: all build netlists demo test check clean
 
 all: demo
+
+build: netlists logic-cosim
 
 netlists: $(NETLISTS)
 
@@ -19,5 +23,27 @@ build/netlist/%.spice: xschem/%.sch
 	  --preinit 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# ------------------------------------------------------------------------------
+# One 128-cycle conversion at tt, 1.8 V, 27 C
+# ------------------------------------------------------------------------------
+
+demo: build
+	signoff sim signoff/lewt.toml channel --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests of the project's own measurements, then sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+check: build test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
 clean:
 	rm -rf build
+
+include rtl/logic.mk

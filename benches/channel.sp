@@ -1,0 +1,95 @@
+* channel  whole LEWT channel, one 128-cycle conversion with the logic in d_cosim
+* ------------------------------------------------------------------------------
+* The DC ratio is read in this deck from the bank's output devices over the last
+* 10 us of WAKE, when the bias runs and both currents are steered to vcm.
+* ------------------------------------------------------------------------------
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ==============================================================================
+* Supplies and stimulus
+* ==============================================================================
+
+vdda      vdda     0        {vdd}
+vdig      vdig     0        {vdd_digital}
+vlow      low      0        0
+
+* 1 MHz clock rising at 0.5 us plus whole microseconds, 2 ns edges behind 1 kOhm
+vclk      clk_src  0        pulse(0 {vdd_digital} 0.5u 2n 2n 498n 1u)
+rclk      clk_src  clk      1k
+
+vrst      rst_n    0        pwl(0 0 2u 0 2.002u {vdd_digital})
+
+* start is taken by the edge at 5.5 us
+vstart    start    0        pwl(0 0 4.7u 0 4.702u {vdd_digital} 7.7u {vdd_digital} 7.702u 0)
+
+* ==============================================================================
+* Conversion-control logic, offset word zero
+* ==============================================================================
+
+abridge_in  [clk rst_n start bit] [d_clk d_rst_n d_start d_bit] to_digital
+aoffset     [low low low low low low low low low low] [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] to_digital
+actl        [d_clk d_rst_n d_start o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 d_bit]
++           [d_en d_rst_int d_run d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4
++            d_r3 d_r2 d_r1 d_r0 d_ready] ctl
+abridge_out [d_en d_rst_int d_run d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4
++            d_r3 d_r2 d_r1 d_r0 d_ready]
++           [en_raw rst_int_raw run_raw r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 ready]
++           to_analog
+
+* equal thresholds, because a clock passing through X gives Icarus two edges
+.model to_digital adc_bridge in_low={vdd_digital/2} in_high={vdd_digital/2}
++                 rise_delay=100p fall_delay=100p
+.model to_analog  dac_bridge out_low=0 out_high={vdd_digital} out_undef={vdd_digital/2}
++                 t_rise=1n t_fall=1n
+.model ctl        d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctl.vvp"] delay=1e-10
+
+* kit standard cells drive the macro's controls
+xbuf_en   en_raw      0 0 vdig vdig en      sky130_fd_sc_hd__buf_2
+xbuf_rst  rst_int_raw 0 0 vdig vdig rst_int sky130_fd_sc_hd__buf_2
+xbuf_run  run_raw     0 0 vdig vdig run     sky130_fd_sc_hd__buf_2
+
+* ==============================================================================
+* Channel
+* ==============================================================================
+
+xdut      vdda 0 clk en rst_int run bit lewt_channel
+
+.save i(vdda) v(vdig) v(clk) v(run) v(bit) v(en) v(ready)
++     v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
++     @m.xdut.xbank.xmtc.msky130_fd_pr__pfet_01v8[id]
++     @m.xdut.xbank.xnr2.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 20n 205u 0 20n
+
+* conversion window
+meas tran t_run  when v(run)=0.9 rise=1
+meas tran t_done when v(run)=0.9 fall=1
+let t_from = t_run - 10u
+meas tran i_temp avg @m.xdut.xbank.xmtc.msky130_fd_pr__pfet_01v8[id] from=$&t_from to=$&t_run
+meas tran i_vbe  avg @m.xdut.xbank.xnr2.msky130_fd_pr__nfet_01v8[id] from=$&t_from to=$&t_run
+meas tran i_supply avg i(vdda) from=$&t_run to=$&t_done
+
+* logic result, read after ready
+let last = length(time) - 1
+let half = v(vdig)[last] / 2
+let code = (v(r0)[last] gt half) + 2 * (v(r1)[last] gt half) + 4 * (v(r2)[last] gt half)
++ + 8 * (v(r3)[last] gt half) + 16 * (v(r4)[last] gt half) + 32 * (v(r5)[last] gt half)
++ + 64 * (v(r6)[last] gt half) + 128 * (v(r7)[last] gt half) + 256 * (v(r8)[last] gt half)
++ + 512 * (v(r9)[last] gt half) + 1024 * (v(r10)[last] gt half) + 2048 * (v(r11)[last] gt half)
++ + 4096 * (v(r12)[last] gt half) - 8192 * (v(r13)[last] gt half)
+let ready_v = v(ready)[last]
+
+echo "i_temp $&i_temp" > channel_dc.txt
+echo "i_vbe $&i_vbe" >> channel_dc.txt
+echo "i_supply $&i_supply" >> channel_dc.txt
+echo "result $&code" >> channel_dc.txt
+echo "ready $&ready_v" >> channel_dc.txt
+echo "half $&half" >> channel_dc.txt
+wrdata channel_wave.txt v(clk) v(run) v(bit)
+.endc
+
+.end

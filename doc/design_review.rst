@@ -1,0 +1,92 @@
+=======================
+LEWT design review log
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding was worked as a concrete failing case, and the plan was corrected
+before any block was designed. A second reading of the plan added cases S1 and
+S2. The table below lists every finding with the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Comparator inputs swapped, so a 1 raised the integrator output further.
+       From a +2 mV start every bit was 1 (+65 counts at tt, 27 C).
+     - serious
+     - bit is 1 when the integrator output is below vcm (inp = vcm, inn = out).
+     - channel bench at every corner; the 20 mV start runs are listed as pending.
+   * - R2
+     - Loop amplifier offset and threshold-driven copy errors survive the
+       one-point trim (0.77 C sigma at -40 C with ordinary sizes).
+     - serious
+     - Every loop voltage error budgeted at 0.58 C/mV and every copy at
+       0.32 C per percent; long-L strong-inversion mirrors, 0.5 % copies.
+     - frontend_dc mismatch rows (30 samples at tt).
+   * - R3
+     - The channel deck's operating point is taken with en low, so the DC
+       ratio compared with the count was leakage.
+     - serious
+     - The ratio is read in the same deck from the bank's output devices over
+       the last 10 us of WAKE, with no element added between blocks.
+     - channel bench, which fails when either current is more than 20 % off
+       its nominal value.
+   * - R4
+     - A timed start-up kick expires before a 1 ms ramp reaches the supply the
+       core needs, and zero current is a valid DC solution.
+     - serious
+     - Static start-up gated by en that injects only while a replica of the
+       core current is below about 10 % of its value.
+     - startup bench (10 us and 1 ms ramps, every corner); frontend_dc fails
+       any point whose currents are off their operating values.
+   * - R5
+     - The SR latch was never written while run was low and could rest at its
+       midpoint with tens of uA of crowbar current.
+     - serious
+     - The latch is held cleared while runb is high, and both currents are
+       steered to vcm while run is low.
+     - powerdown bench and channel bench, which fail when bit is not within
+       10 % of a rail.
+   * - R6
+     - rstb and runb had no driver in lewt_channel.
+     - moderate
+     - lewt_power buffers en, rst_int and run in the VDDA domain with their
+       complements.
+     - channel bench.
+   * - R7
+     - The kit draws XTI with IS, so pnp unit mismatch is not a pure gain
+       error (0.22 C at -40 C with the W3p40L3p40 unit).
+     - moderate
+     - W3p40L3p40 units, 0.22 C carried in the budget.
+     - frontend_dc mismatch rows.
+   * - R8
+     - The plan's ratio figures were about 6 % optimistic.
+     - moderate
+     - Figures restated from the kit's model.
+     - frontend_dc, which prints mu at -40, 27 and 85 C.
+   * - S1
+     - Each corner trimmed at its own supply hides every supply-driven error.
+       A part trimmed at 1.8 V and used at 1.62 V can read 3 C wrong while
+       every row passes.
+     - serious
+     - frontend_dc trims once at 27 C and 1.8 V for each process corner, keeps
+       that trim word for sweeps at 1.62, 1.8 and 1.98 V, and reports the
+       largest error of the three.
+     - frontend_dc inaccuracy rows.
+   * - S2
+     - A tag controller that holds start high until ready starts a second
+       conversion at once, clears ready and never lets the macro power down.
+     - serious
+     - start is synchronous and accepted only on a low-to-high change while
+       idle; ready holds until the next accepted start.
+     - logic_bench (start held high past ready, start pulses during a
+       conversion).

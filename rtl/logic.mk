@@ -1,0 +1,60 @@
+# =============================================================================
+# logic.mk : lewt_control builds, testbenches and flow
+# =============================================================================
+#
+# Include from the top Makefile, or run from the repository root with
+# make -f rtl/logic.mk TARGET.
+
+LOGIC_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+LOGIC_BUILD  := $(LOGIC_ROOT)/build/logic
+LOGIC_RTL    := $(LOGIC_ROOT)/rtl/lewt_control.sv
+CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ROUTED       := $(LOGIC_ROOT)/build/flow/results/sky130hd/lewt_control/base/6_final.v
+
+.PHONY: logic-cosim logic-bench logic-reset logic-flow logic-flow-test logic-gate-bench
+
+# -----------------------------------------------------------------------------
+# d_cosim build
+# -----------------------------------------------------------------------------
+# Transistor benches run 128-cycle conversions, so the d_cosim build sets N.
+logic-cosim: $(LOGIC_ROOT)/build/ctl.vvp
+
+$(LOGIC_ROOT)/build/ctl.vvp: $(LOGIC_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -P lewt_control.N=128 -o $@ $(LOGIC_RTL)
+
+# -----------------------------------------------------------------------------
+# Testbenches
+# -----------------------------------------------------------------------------
+logic-bench:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/bench.vvp $(LOGIC_RTL) $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
+	vvp -n $(LOGIC_BUILD)/bench.vvp > $(LOGIC_BUILD)/bench.log; status=$$?; cat $(LOGIC_BUILD)/bench.log; \
+	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/bench.log
+
+logic-reset:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/reset.vvp $(LOGIC_RTL) $(LOGIC_ROOT)/rtl/tb/lewt_control_reset_tb.sv
+	vvp -n $(LOGIC_BUILD)/reset.vvp > $(LOGIC_BUILD)/reset.log; status=$$?; cat $(LOGIC_BUILD)/reset.log; \
+	    [ $$status -eq 0 ] && grep -q '^unknown_outputs = [0-9]*$$' $(LOGIC_BUILD)/reset.log
+
+# The routed netlist names its modulator port bit, a keyword of SystemVerilog,
+# so it is read under the 1364-2005 keyword set.
+logic-gate-bench:
+	mkdir -p $(LOGIC_BUILD)
+	{ echo '`timescale 1ns / 1ps'; echo '`begin_keywords "1364-2005"'; cat $(ROUTED); echo '`end_keywords'; } \
+	    > $(LOGIC_BUILD)/routed.v
+	iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_BUILD)/gate.vvp \
+	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(LOGIC_BUILD)/routed.v \
+	    $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
+	vvp -n $(LOGIC_BUILD)/gate.vvp > $(LOGIC_BUILD)/gate.log; status=$$?; cat $(LOGIC_BUILD)/gate.log; \
+	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/gate.log
+
+# -----------------------------------------------------------------------------
+# Flow
+# -----------------------------------------------------------------------------
+logic-flow:
+	$(LOGIC_ROOT)/flow/run_flow.sh
+
+logic-flow-test:
+	$(LOGIC_ROOT)/tests/test_flow_figures.sh

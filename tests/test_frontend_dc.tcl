@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# test_frontend_dc.tcl  known answers of the front-end error measurement
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches post frontend_dc.tcl]
+set cases [file join $root tests cases frontend]
+
+proc figures {folder} {
+    set text [capture frontend_dc $folder]
+    set out {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set out $name $value }
+    }
+    return $out
+}
+
+proc capture {args} {
+    rename ::puts ::real_puts
+    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
+    set ::captured ""
+    set code [catch {uplevel 1 $args} message]
+    rename ::puts {}
+    rename ::real_puts ::puts
+    if {$code} { error $message }
+    return $::captured
+}
+
+# copy of a case with one file changed, in a scratch folder
+proc variant {case file edit} {
+    set folder [makeDirectory variant_[clock clicks]]
+    foreach path [glob [file join $::cases $case *.txt]] { file copy -force $path $folder }
+    set path [file join $folder $file]
+    if {$edit eq "delete"} {
+        file delete $path
+    } else {
+        set channel [open $path r]; set text [read $channel]; close $channel
+        set text [apply $edit $text]
+        set channel [open $path w]; puts -nonewline $channel $text; close $channel
+    }
+    return $folder
+}
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+test ideal {an exact ratio reads every temperature with no error} -body {
+    set f [figures [file join $cases ideal]]
+    list [dict get $f inaccuracy_c] [dict get $f untrimmed_error_c]
+} -result {0.0000 0.0000}
+
+test low_supply {a 2 C shift at 1.62 V alone is the worst error} -body {
+    dict get [figures [file join $cases low_supply]] inaccuracy_c
+} -result 2.0000
+
+test high_supply {a -2.5 C shift at 1.98 V alone is the worst error} -body {
+    dict get [figures [file join $cases high_supply]] inaccuracy_c
+} -result 2.5000
+
+test offset {a 3 C offset is removed by a 19-count trim word} -body {
+    set f [figures [file join $cases offset]]
+    list [dict get $f untrimmed_error_c] [dict get $f inaccuracy_c] [dict get $f trimmed_error_m40_c]
+} -result {3.0000 0.0147 -0.0147}
+
+test gain {a 2 percent gain error gives -1.34 C at -40 C and 1.16 C at 85 C} -body {
+    set f [figures [file join $cases gain]]
+    list [dict get $f trimmed_error_m40_c] [dict get $f trimmed_error_p85_c] \
+        [dict get $f inaccuracy_c] [dict get $f inaccuracy_0_70_c]
+} -result {-1.3400 1.1600 1.3400 0.8600}
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+test missing_file {a missing sweep fails} -body {
+    frontend_dc [variant ideal sweep_1.98_vbe.txt delete]
+} -returnCodes error -match glob -result {missing data file*}
+
+test garbled_file {a garbled field fails} -body {
+    frontend_dc [variant ideal sweep_1.62_temp.txt {{text} {string map {e-07 x-07} $text}}]
+} -returnCodes error -match glob -result {garbled field*}
+
+test swapped_sign {I_VBE leaving the bank means a swapped steering state} -body {
+    frontend_dc [variant ideal sweep_1.8_vbe.txt {{text} {string map {" -" "  "} $text}}]
+} -returnCodes error -match glob -result {current of the wrong sign*}
+
+test dead_core {a sweep at zero current is off the operating point} -body {
+    frontend_dc [variant ideal sweep_1.8_temp.txt {{text} {regsub -all {e-07} $text {e-10}}}]
+} -returnCodes error -match glob -result {I_TEMP = * is off its operating value}
+
+test short_sweep {sweeps of unequal length fail} -body {
+    frontend_dc [variant ideal sweep_1.62_vbe.txt {{text} {join [lrange [split $text "\n"] 0 end-3] "\n"}}]
+} -returnCodes error -match glob -result {sweeps of different length}
+
+cleanupTests
