@@ -4,6 +4,8 @@
 
 package require tcltest
 namespace import ::tcltest::*
+configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lewt_tests_[pid]]
+file mkdir [configure -tmpdir]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches post frontend_dc.tcl]

@@ -16,7 +16,7 @@ proc startup_error {path {low 0.25e-6} {high 1.2e-6}} {
         foreach value [list $itemp $ivbe] {
             if {![string is double -strict $value]} { error "garbled value '$value' in $path" }
         }
-        set current($name) [list [expr {abs($itemp)}] [expr {abs($ivbe)}]]
+        set current($name) [list $itemp $ivbe]
     }
     foreach name {op fast slow} {
         if {![info exists current($name)]} { error "no '$name' line in $path" }
@@ -24,7 +24,7 @@ proc startup_error {path {low 0.25e-6} {high 1.2e-6}} {
 
     # the reference itself must be the running state, never the zero state
     foreach value $current(op) {
-        if {$value < $low || $value > $high} {
+        if {abs($value) < $low || abs($value) > $high} {
             error "operating point current $value A is off its operating value"
         }
     }
@@ -32,7 +32,7 @@ proc startup_error {path {low 0.25e-6} {high 1.2e-6}} {
     set worst 0.0
     foreach name {fast slow} {
         foreach value $current($name) reference $current(op) {
-            set error [expr {100.0 * abs($value - $reference) / $reference}]
+            set error [expr {100.0 * abs($value - $reference) / abs($reference)}]
             if {$error > $worst} { set worst $error }
         }
     }

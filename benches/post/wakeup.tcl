@@ -4,15 +4,22 @@
 
 source [file join [file dirname [info script]] lewt.tcl]
 
-# rows of {time en itemp ivbe}; the enable edge is where en first crosses half
-# its final value, the final ratio is the mean over the last 10 us
+# rows of {time en itemp ivbe}; the enable edge is where en first rises through
+# half its final value (which must be a logic high, above 0.5 V), and the final
+# ratio is the mean over the last 10 us
 proc wakeup_settle {rows {tolerance 0.01} {tail 10e-6}} {
     set en_final [lindex $rows end 1]
-    if {$en_final <= 0} { error "en never rises" }
+    if {$en_final < 0.5} { error "en never rises" }
+    if {[lindex $rows 0 1] > 0.1 * $en_final} { error "no enable edge" }
     set edge {}
+    set previous {}
     foreach row $rows {
         lassign $row time en
-        if {$en > 0.5 * $en_final} { set edge $time; break }
+        if {$previous ne {} && $previous <= 0.5 * $en_final && $en > 0.5 * $en_final} {
+            set edge $time
+            break
+        }
+        set previous $en
     }
     if {$edge eq {}} { error "no enable edge" }
 
