@@ -4,6 +4,8 @@
 * 10 us of WAKE, when the bias runs and both currents are steered to vcm.
 * ------------------------------------------------------------------------------
 
+.include $ROOT/netlist/lewt_channel.spice
+
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ==============================================================================

@@ -1,6 +1,8 @@
 * powerdown  analog supply current with the macro disabled and the clock running
 * ------------------------------------------------------------------------------
 
+.include $ROOT/netlist/lewt_channel.spice
+
 * supply, controls held low by the logic's drivers, 1 MHz bench clock
 vdda      vdda    0   {vdd}
 ven       en_d    0   0

@@ -25,6 +25,7 @@ egnd      vgx   0      vcm 0 1
 vsense_v  vbank vcm    0
 
 .param ramp = 10u start = 1
+.options method=gear
 .save i(vsense_t) i(vsense_v) v(vdda)
 
 .control
@@ -43,12 +44,12 @@ reset
 tran 100n 110u 0 200n
 meas tran it_fast avg i(vsense_t) from=100u to=110u
 meas tran iv_fast avg i(vsense_v) from=100u to=110u
+echo "fast $&it_fast $&iv_fast" >> startup_op.txt
 alterparam ramp = 1m
 reset
 tran 1u 1.1m 0 2u
 meas tran it_slow avg i(vsense_t) from=1.09m to=1.1m
 meas tran iv_slow avg i(vsense_v) from=1.09m to=1.1m
-echo "fast $&it_fast $&iv_fast" >> startup_op.txt
 echo "slow $&it_slow $&iv_slow" >> startup_op.txt
 .endc
 

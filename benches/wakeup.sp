@@ -24,6 +24,7 @@ vsense_t  vg    vgx    0
 egnd      vgx   0      vcm 0 1
 vsense_v  vbank vcm    0
 
+.options method=gear
 .save i(vsense_t) i(vsense_v) v(en)
 
 .control

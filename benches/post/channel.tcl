@@ -10,7 +10,7 @@ namespace eval channel {
     # nominal bank currents at tt, 1.8 V, 27 C, and I_VBE's slope (A/K)
     variable itemp_27 0.515e-6
     variable ivbe_27 0.483e-6
-    variable ivbe_slope -1.9e-9
+    variable ivbe_slope -1.6e-9
     variable window 0.2
 }
 

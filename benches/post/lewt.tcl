@@ -4,8 +4,8 @@
 
 namespace eval lewt {
     # product scale, T = A * mu + B, fitted to tt at 1.8 V (frontend_dc)
-    variable scale_a 649.9
-    variable scale_b -308.6
+    variable scale_a 644.6
+    variable scale_b -302.0
 
     # trim word counts a 4096-cycle conversion
     variable trim_cycles 4096
