@@ -7,7 +7,7 @@
 * supply ramps from zero; en follows the supply through its source resistance
 vdda      vdda  0      pwl(0 {vdd*start} {ramp} {vdd})
 ren       vdda  en     1k
-vrst      rst_int 0    0
+rrst      vdda  rst_int 1k
 rrun      vdda  run    1k
 vbit      bit   0      0
 rbitb     vdda  bitb   1k

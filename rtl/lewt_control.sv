@@ -2,7 +2,7 @@
 // lewt_control.sv : temperature conversion sequencer and counter
 // =============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // The modulator bit port is the escaped name \bit because "bit" is a
 // SystemVerilog keyword.
