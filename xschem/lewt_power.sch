@@ -122,12 +122,12 @@ C {lab_pin.sym} 520 -30 0 1 {name=l77 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 520 30 0 1 {name=l78 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 520 0 0 1 {name=l79 sig_type=std_logic lab=VDDA}
 T {L=1, leaks little when off} 570 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 150 0 0 {name=MPD_VBV L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 150 0 0 {name=l80 sig_type=std_logic lab=ena}
-C {lab_pin.sym} 520 120 0 1 {name=l81 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 520 180 0 1 {name=l82 sig_type=std_logic lab=vbv}
-C {lab_pin.sym} 520 150 0 1 {name=l83 sig_type=std_logic lab=VDDA}
-T {L=1, leaks little when off} 570 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MND_VBV L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 150 0 0 {name=l80 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 120 0 1 {name=l81 sig_type=std_logic lab=vbv}
+C {lab_pin.sym} 520 180 0 1 {name=l82 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 520 150 0 1 {name=l83 sig_type=std_logic lab=VSSA}
+T {holds vbv low while off: the vcp cascodes block the current, and at wake vbv rises 0.3 to 0.6 V instead of falling 1.2 V} 570 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPD_VCP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l84 sig_type=std_logic lab=ena}
 C {lab_pin.sym} 520 270 0 1 {name=l85 sig_type=std_logic lab=VDDA}
