@@ -24,11 +24,12 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
-# One 128-cycle conversion at tt, 1.8 V, 27 C
+# 128-cycle conversions at tt, 1.8 V, 27 C
 # ------------------------------------------------------------------------------
 
 demo: build
-	signoff sim signoff/lewt.toml channel --corner tt
+	signoff sim signoff/lewt.toml channel --corner tt --at temp=27
+	@cat build/signoff/lewt.sim.channel/spec/channel/tt_temp_27*/post.log
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurements, then sign-off

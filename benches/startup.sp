@@ -32,7 +32,9 @@ vsense_v  vbank vcm    0
 set num_threads=1
 set wr_singlescale
 
-* operating point at the full supply
+* operating point at the full supply; the transient fallback must run longer
+* than the 40 us wake-up, or it stops with the VBE loop still slewing
+optran 1 1 1 100n 500u 0
 op
 let it_op = i(vsense_t)
 let iv_op = i(vsense_v)

@@ -24,7 +24,9 @@ S2. The table below lists every finding with the bench or run that covers it.
        From a +2 mV start every bit was 1 (+65 counts at tt, 27 C).
      - serious
      - bit is 1 when the integrator output is below vcm (inp = vcm, inn = out).
-     - channel bench at every corner; the 20 mV start runs are listed as pending.
+     - channel bench at every corner, and the start_offset row in
+       signoff/lewt.toml (tt, 27 C, integrator started 20 mV above and below
+       the threshold).
    * - R2
      - Loop amplifier offset and threshold-driven copy errors survive the
        one-point trim (0.77 C sigma at -40 C with ordinary sizes).

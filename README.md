@@ -1,0 +1,142 @@
+# LEWT
+
+LEWT is a power-gated temperature-to-digital macro on SKY130 for a cold-chain
+RFID sensor tag. A substrate pnp pair biased at 1:8 sets a PTAT current
+I_TEMP, a second pnp and resistor set I_VBE = VBE/R2, and a first-order
+current-mode delta-sigma loop digitises
+
+    mu = I_TEMP / (I_TEMP + I_VBE)
+
+which is nearly proportional to absolute temperature (about 0.41 at -40 C and
+0.60 at 85 C). Synthesisable control logic wakes the analog channel, runs the
+conversion window, counts the ones and subtracts a one-point trim word. The
+macro draws 17 uA while converting and under 0.1 uA when powered down.
+
+## 1 Block diagram
+
+The analog channel lewt_channel joins five leaf cells. The control logic runs
+in the digital domain and reaches the channel through kit standard cells.
+
+```
+                 en rst_int run                         clk
+  lewt_control ---------------------> +-------------+   |
+   (RTL, sky130hd)                    | lewt_power  |   |
+        ^                             | buffers,    |   |
+        |                             | power-down, |   |
+        |                             | start-up    |   |
+        |                             +------+------+   |
+        |                    vbp vbv vcp vbn |          |
+        |       +----------------+    +------v-------+  |
+        |       | lewt_bias_core |--->| lewt_mirror_ |  |
+        |       | PTAT 1:8 loop, |vcm | bank         |  |
+        |       | VBE/R2 loop,   |    | I_TEMP into  |  |
+        |       | vcm            |    | vg unless bit|  |
+        |       +----------------+    | I_VBE from vg|  |
+        |                             | when bit     |  |
+        |                             +------+-------+  |
+        |                                    | vg       |
+        |                             +------v-------+  |
+        |                             | lewt_        |  |
+        |                             | integrator   |  |
+        |                             | C_int 3.1 pF |  |
+        |                             +------+-------+  |
+        |          bit                       | out      |
+        +---------------------------- +------v-------+  |
+                                      | lewt_        |<-+
+                                      | comparator   |
+                                      +--------------+
+```
+
+## 2 Results
+
+The table below gives every limit of the specification with the value from
+the schematic. Each figure is the worst over the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), and over the temperatures a
+row names, from `signoff sim signoff/lewt.toml BENCH` runs of the benches
+frontend_dc (30 mismatch samples at tt), channel, powerdown, wakeup, startup,
+integrator_ac and bias_ac on 2026-12-22. The logic figures are from
+`signoff run signoff/lewt.toml` on the same day. No layout is extracted yet.
+
+| Row | Limit | Value | Source |
+|---|---|---|---|
+| inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.75 C (ff_hot) | schematic |
+| inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.26 C (ss_cold) | schematic |
+| mismatch sigma after trim, -40 C | 0.7 C | 0.55 C | schematic |
+| mismatch sigma after trim, 85 C | 0.7 C | 0.37 C | schematic |
+| mismatch sigma before trim, 27 C (reported) | none | 2.06 C | schematic |
+| count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | 0.62 | schematic |
+| count error, 128 cycles, every corner | ±2 | 0.66 (ss_cold, 27 C) | schematic |
+| active current, tt | 25 uA | 17.0 uA | schematic |
+| power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | schematic |
+| wake-up to 1 % of the final ratio | 50 us | 35.9 us (tt) | schematic |
+| bias error after 10 us and 1 ms supply ramps | 1 % | 0.002 % | schematic |
+| integrator phase margin | 55 deg | 70.1 deg (ff_hot) | schematic |
+| bias loop phase margin | 45 deg | 58.4 deg (tt) | schematic |
+| logic bench failures | 0 | 0 | RTL |
+| logic setup and hold slack | 0 ns | 300.0 ns and 0.24 ns | routed sky130hd |
+| logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
+| model agreement and model inaccuracy | ±2 counts, 2 C | not built | |
+
+Open items, including the model and the layout of the bias core and mirror
+bank, are listed in signoff/pending.
+
+## 3 Ports
+
+The analog top lewt_channel has the ports VDDA, VSSA, clk, en, rst_int, run and
+bit. Its leaf cells are listed in the following table.
+
+| Cell | Ports |
+|---|---|
+| lewt_bias_core | VDDA VSSA vbp vbv vcp vcm vbn vbp_amp vbv_amp |
+| lewt_mirror_bank | VDDA VSSA vbp vbv vcp bit bitb runa vg vcm |
+| lewt_integrator | VDDA VSSA vbp vcm vg out ao rst rstb |
+| lewt_comparator | VDDA VSSA clk runa runb inp inn bit bitb |
+| lewt_power | VDDA VSSA en rst_int run ena enb rst rstb runa runb vbp vbv vcp vbn |
+
+vbp_amp and vbv_amp are the bias loop amplifier outputs, joined to vbp and vbv
+in lewt_channel and opened only by the loop-gain bench. The integrator's ao is
+joined to out in the same way. The control logic lewt_control has the ports
+below.
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | a rising edge while idle requests one conversion |
+| offset | in | 10 | signed trim word |
+| bit | in | 1 | modulator bit, sampled on the falling clock edge |
+| en | out | 1 | analog power enable |
+| rst_int | out | 1 | holds the integrator in reset for 64 cycles |
+| run | out | 1 | conversion window of N cycles |
+| result | out | 14 | signed count minus offset |
+| ready | out | 1 | result valid until the next accepted start |
+
+## 4 Use
+
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim,
+xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+FLOW_HOME, and the sky130A PDK in PDK_ROOT. On a fresh machine the two
+commands below do all the set-up they need.
+
+    make          # netlists, logic, 128-cycle conversions at tt and 27 C
+    make check    # tests of the measurements, then signoff run on each configuration
+
+`make` runs the conversion from reset and the two runs that start 20 mV off
+the comparator threshold, then prints the DC ratio, the number of ones and the
+temperature they read for the first.
+`make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
+
+## 5 Repository
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cell schematics |
+| netlist | lewt_channel top netlist |
+| rtl | lewt_control and its testbenches |
+| flow | OpenROAD flow configuration for lewt_control |
+| benches | ngspice benches and their measurement scripts (post) |
+| signoff | sign-off configuration, locked limits and the pending list |
+| tests | tests of the measurement scripts, with their cases |
+| doc | design review log and design notes |

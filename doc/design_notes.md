@@ -1,0 +1,112 @@
+# LEWT design notes
+
+Each note records a design failure met while building the channel, its cause
+and the fix. Figures are from schematic simulations with `signoff sim` unless a
+note says otherwise.
+
+## 1 Bias core
+
+### 1.1 Supply-dependent offset of the symmetric loop amplifier
+
+With a plain NMOS output mirror, the drain voltages of the two mirror halves in
+the PTAT loop amplifier differed by several hundred millivolts and moved with
+the supply. The resulting systematic offset shifted the ratio between the
+1.62 V and 1.98 V sweeps after the 1.8 V trim. Low-voltage cascodes biased from
+vnc now hold both mirror drains near 0.2 V, and the trimmed error over supply
+fell to 0.62 C at tt.
+
+### 1.2 No output headroom with a five-transistor amplifier
+
+A five-transistor amplifier with a PMOS mirror load cannot drive vbp down to
+about 0.35 V at ss, 1.62 V and -40 C, because its output is the drain of an
+input device whose gate sits at VBE. The symmetric amplifier with an NMOS
+output mirror replaced it.
+
+### 1.3 The VBE loop oscillated
+
+The loop that forces VBE across R2 has its dominant pole at vbv and a second
+pole at node e, where R2 (about 1.4 MOhm) meets the amplifier's input
+capacitance. With only the gate capacitance on vbv the loop rang. A series
+RC on vbv (RZ2 with MOS capacitors) adds a zero near the pole at e. After the
+amplifier input was resized (note 1.4) the crossover moved up, so the
+capacitance went from four to six MOS capacitors and RZ2 from 48 kOhm to
+33 kOhm. The phase margin is now 58 degrees or more at every corner and at
+ff, 1.98 V, -40 C.
+
+### 1.4 The VBE amplifier starved its tail at ss and 85 C
+
+At ss, 1.62 V and 85 C, VBE is about 0.52 V. The VBE amplifier's input pair
+(nfet_01v8_lvt, W=1, L=16) needed more gate-source voltage than that, so its
+tail node sat at 8 mV and the tail carried almost no current. The loop slewed
+so slowly that I_VBE appeared 55 us after enable and the wake-up time reached
+69 us. The pair is now W=8, L=4, in weak inversion, and the tail node sits at
+0.12 V. The tail current was halved at the same time to keep the loop's
+crossover below the pole at node e.
+
+### 1.5 Mismatch at -40 C over the limit
+
+The first mismatch run (30 samples at tt) gave a trimmed sigma of 0.87 C at
+-40 C against 0.7 C. Runs with the mismatch of one device type at a time (16
+samples each) split it as follows.
+
+| Device type | Devices | Sigma at -40 C |
+|---|---|---|
+| pfet_01v8_lvt | loop amplifier loads | 0.51 C |
+| nfet_01v8_lvt | loop amplifier input pairs | 0.50 C |
+| nfet_01v8 | amplifier output mirrors, NMOS return | 0.34 C |
+| pfet_01v8 | core mirror, bank copies | 0.32 C |
+| pnp and res_high_po | Q1, Q8, Q2, R1, R2 | 0.20 C |
+
+The PTAT amplifier's load mirrors were the largest term, because the lvt PMOS
+has a threshold mismatch coefficient of 10.9 mV um. Input-referred load offset
+falls as 1/L, so each load and each output-mirror device is now two L=20
+devices in series. The input pair grew from W=30, L=8 to W=60, L=16. The larger
+pair and the slower mirror poles cost phase margin in the PTAT loop, so four
+more MOS capacitors were put on vbp. The next 30-sample run gave 0.55 C at
+-40 C and 0.37 C at 85 C.
+
+### 1.6 Wake-up slowed by the larger loop capacitance
+
+With the capacitance added in notes 1.3 and 1.5, the VBE amplifier had to slew
+vbv down by 1.2 V from its power-down level at VDDA, and the wake-up time at
+ss, 1.62 V, -40 C reached 53 us. In power-down every branch on vbv is blocked
+by its LV cascode (vcp is pulled to VDDA), so vbv can rest at either rail.
+lewt_power now pulls vbv to VSSA instead, and at wake the amplifier only has
+to raise it by 0.3 V to 0.6 V. The worst wake-up time fell to 38 us.
+
+## 2 Benches
+
+### 2.1 Start-up operating point taken before the loops had settled
+
+ngspice could not find the start-up bench's operating point by Newton
+iteration at ss, 1.62 V, -40 C and fell back to a transient operating point,
+which by default stops after 10 us. The bias loops need up to 40 us to settle,
+so the reference held I_VBE near zero and the bench failed. The deck now sets
+the fallback to run for 500 us.
+
+### 2.2 Trapezoidal ringing on source currents
+
+Supply and sense currents in the wake-up and start-up benches rang from
+step to step under trapezoidal integration, which made the settling time
+depend on the time step. Both decks use Gear integration.
+
+### 2.3 Start-up bench with the integrator reset open
+
+With rst_int low the integrator output has no DC path, and the operating point
+failed. The start-up bench holds the reset closed, as the logic does during
+wake-up.
+
+## 3 Logic in the channel bench
+
+### 3.1 Time reversal in the Icarus co-simulation
+
+With a 1 ps time precision in the RTL, the Icarus shim of d_cosim reported
+time reversal when Icarus ran ahead of ngspice by more than one of its ticks.
+The RTL now uses a 1 ns time unit and precision, which the 1 MHz clock
+does not miss.
+
+### 3.2 Double clock edges through the digital bridge
+
+An adc_bridge with separate low and high thresholds passes an unknown state
+while the clock edge crosses between them, and Icarus saw two edges. Both
+thresholds are now half the digital supply.
