@@ -72,7 +72,8 @@ vbv down by 1.2 V from its power-down level at VDDA, and the wake-up time at
 ss, 1.62 V, -40 C reached 53 us. In power-down every branch on vbv is blocked
 by its LV cascode (vcp is pulled to VDDA), so vbv can rest at either rail.
 lewt_power now pulls vbv to VSSA instead, and at wake the amplifier only has
-to raise it by 0.3 V to 0.6 V. The worst wake-up time fell to 38 us.
+to raise it by 0.3 V to 0.6 V. The worst wake-up time, at ss, 1.62 V and
+85 C, fell to 38 us.
 
 ## 2 Benches
 
