@@ -57,10 +57,11 @@ xbuf_run  run_raw     0 0 vdig vdig run     sky130_fd_sc_hd__buf_2
 
 xdut      vdda 0 clk en rst_int run bit lewt_channel
 
-* start charge on C_int (3.1 pF) just after the integrator reset opens at
-* 69.5 us, before the first decision at 70.5 us; zero in the normal run
-.param start_mv = 0
-istart    xdut.vg  0  pulse(0 {start_mv * 1e-3 * 3.1e-12 / 200n} 69.7u 10n 10n 190n 1)
+* start charge on C_int (3.1 pF) after the integrator reset opens and before
+* the first decision; zero in the normal run. The post checks the window.
+.param start_mv = 0 start_at = 69.7u
+.csparam start_at = {start_at}
+istart    xdut.vg  0  pulse(0 {start_mv * 1e-3 * 3.1e-12 / 200n} {start_at} 10n 10n 190n 1)
 
 .save i(vdda) v(vdig) v(clk) v(run) v(bit) v(en) v(ready)
 +     v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
@@ -96,6 +97,8 @@ echo "i_supply $&i_supply" >> channel_dc.txt
 echo "result $&code" >> channel_dc.txt
 echo "ready $&ready_v" >> channel_dc.txt
 echo "half $&half" >> channel_dc.txt
+echo "run_start $&t_run" >> channel_dc.txt
+echo "charge_start $&start_at" >> channel_dc.txt
 wrdata channel_wave.txt v(clk) v(run) v(bit)
 .endc
 

@@ -74,6 +74,8 @@ set nominal_dc {
     result   6.000000e+01
     ready    1.800000e+00
     half     9.000000e-01
+    run_start    6.950300e-05
+    charge_start 6.970000e-05
 }
 
 # Folder with channel_dc.txt from dc (a dict) and channel_wave.txt from cycles.
@@ -281,6 +283,22 @@ test channel-2.19 {waveform row with a missing column} -body {
 test channel-2.20 {empty waveform} -body {
     channel::measure [case $nominal_dc $latched {} {{text} {return ""}}] 27
 } -returnCodes error -match glob -result {no data rows*}
+
+test channel-2.21 {start charge just inside the first cycle} -body {
+    dict get [measure [case [with $nominal_dc charge_start 7.030000e-05] $latched]] count_error
+} -result {-6.5600}
+
+test channel-2.22 {start charge while the integrator is still in reset} -body {
+    channel::measure [case [with $nominal_dc charge_start 6.930000e-05] $latched] 27
+} -returnCodes error -match glob -result {start charge at 6.93e-05 s is outside*}
+
+test channel-2.23 {start charge running into the first decision} -body {
+    channel::measure [case [with $nominal_dc charge_start 7.040000e-05] $latched] 27
+} -returnCodes error -match glob -result {start charge at 7.04e-05 s is outside*}
+
+test channel-2.24 {dc file without the start charge time} -body {
+    channel::measure [case [dict remove $nominal_dc charge_start] $latched] 27
+} -returnCodes error -match glob -result {no 'charge_start' in*}
 
 # ------------------------------------------------------------------------------
 # Command line

@@ -12,6 +12,10 @@ namespace eval channel {
     variable ivbe_27 0.483e-6
     variable ivbe_slope -1.6e-9
     variable window 0.2
+
+    # clock period and length of the start charge pulse
+    variable period 1e-6
+    variable charge_width 200e-9
 }
 
 proc channel::read_values {path} {
@@ -26,7 +30,7 @@ proc channel::read_values {path} {
         }
         dict set values [lindex $line 0] [expr {double([lindex $line 1])}]
     }
-    foreach name {i_temp i_vbe i_supply result ready half} {
+    foreach name {i_temp i_vbe i_supply result ready half run_start charge_start} {
         if {![dict exists $values $name]} { error "no '$name' in $path" }
     }
     return $values
@@ -66,10 +70,20 @@ proc channel::measure {folder temp} {
     variable ivbe_27
     variable ivbe_slope
     variable window
+    variable period
+    variable charge_width
 
     set values [read_values [file join $folder channel_dc.txt]]
     set half [dict get $values half]
     if {[dict get $values ready] < $half} { error "ready never rose" }
+
+    # the start charge must land between reset release and the first decision
+    set run_start [dict get $values run_start]
+    set charge_start [dict get $values charge_start]
+    if {$charge_start <= $run_start || $charge_start + $charge_width > $run_start + $period} {
+        error [format "start charge at %.4g s is outside the first cycle after run rises at %.4g s" \
+            $charge_start $run_start]
+    }
 
     # DC ratio from WAKE, with its currents near their nominal values
     set itemp [expr {abs([dict get $values i_temp])}]
