@@ -3,16 +3,19 @@
 # ------------------------------------------------------------------------------
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := lewt_bias_core lewt_mirror_bank lewt_integrator lewt_comparator lewt_power
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+DRAWN    := lewt_bias_core lewt_mirror_bank
+LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists demo test check clean
+.PHONY: all build netlists layout demo test check clean
 
 all: demo
 
-build: netlists logic-cosim
+build: netlists layout logic-cosim
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,21 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
 	  --preinit 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn cells
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic names the top cell after the path given to save, so it runs in the
+# output folder and the script saves by the bare cell name
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "Magic wrote no $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # 128-cycle conversions at tt, 1.8 V, 27 C
