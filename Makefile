@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layout demo test check clean
+.PHONY: all build netlists layout demo crossings test check clean
 
 all: demo
 
@@ -48,6 +48,13 @@ build/layout/%.gds: layout/%.tcl
 demo: build
 	signoff sim signoff/lewt.toml channel --corner tt --at temp=27
 	@cat build/signoff/lewt.sim.channel/spec/channel/tt_temp_27*/post.log
+
+# ------------------------------------------------------------------------------
+# Crossing corners, outside CI, into doc/crossings.md
+# ------------------------------------------------------------------------------
+
+crossings: build
+	signoff/crossings/run.sh
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurements, then sign-off
