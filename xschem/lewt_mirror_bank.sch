@@ -160,17 +160,3 @@ C {lab_pin.sym} 1280 810 0 1 {name=l101 sig_type=std_logic lab=gvv}
 C {lab_pin.sym} 1240 840 0 0 {name=l102 sig_type=std_logic lab=gvd}
 C {lab_pin.sym} 1280 870 0 1 {name=l103 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1280 840 0 1 {name=l104 sig_type=std_logic lab=VSSA}
-T {estimated wire loads} 0 1000 0 0 0.4 0.4 {}
-C {capa.sym} 0 1100 0 0 {name=CW_HT m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1070 0 1 {name=l105 sig_type=std_logic lab=ht}
-C {lab_pin.sym} 0 1130 0 1 {name=l106 sig_type=std_logic lab=VSSA}
-T {wire load} 70 1140 0 0 0.2 0.2 {}
-C {capa.sym} 420 1100 0 0 {name=CW_LV m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 420 1070 0 1 {name=l107 sig_type=std_logic lab=lv}
-C {lab_pin.sym} 420 1130 0 1 {name=l108 sig_type=std_logic lab=VSSA}
-C {capa.sym} 840 1100 0 0 {name=CW_HV m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 840 1070 0 1 {name=l109 sig_type=std_logic lab=hv}
-C {lab_pin.sym} 840 1130 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-C {capa.sym} 1260 1100 0 0 {name=CW_VG m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1260 1070 0 1 {name=l111 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1260 1130 0 1 {name=l112 sig_type=std_logic lab=VSSA}
