@@ -5,10 +5,10 @@ LEWT design review log
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it.
+The plan was reviewed before design work.
 Each finding was worked as a concrete failing case, and the plan was corrected
 before any block was designed. A second reading of the plan added cases S1 and
-S2. The table below lists every finding with the bench or run that covers it.
+S2, and a third reading, before the core was drawn, added R9 to R12. The table below lists every finding with the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,31 @@ S2. The table below lists every finding with the bench or run that covers it.
        idle; ready holds until the next accepted start.
      - logic_bench (start held high past ready, start pulses during a
        conversion).
+   * - R10
+     - The channel deck read I_TEMP and I_VBE through device probes inside
+       the bank. An extracted bank renumbers its devices, so every channel
+       run would fail once the bank is drawn.
+     - serious
+     - The channel deck holds a bench copy of the power cell, bias core and
+       mirror bank, wired as in frontend_dc with sense sources on the copy's
+       own ports, and takes the DC ratio from it. Nothing is inserted
+       between the channel's own blocks.
+     - channel bench on the extracted cells (signoff run signoff/lewt.toml).
+   * - R11
+     - Split units of a series stack (mirror with its cascode) extract as
+       separate stacks, which LVS does not merge. The six vcm copies have six
+       mid nodes and cannot be one stack.
+     - moderate
+     - Each split mirror unit and its cascode unit share the group's mid
+       node (s1 to s4, st, sv) on one strapped track, so the units are
+       parallel and merge. The two-part long loads and the six vcm copies
+       are drawn one to one.
+     - lvs of signoff/lewt_bias_core.toml and signoff/lewt_mirror_bank.toml.
+   * - R12
+     - R1, R2 and RZ2 used res_high_po with W = 1 um, a width that the
+       kit's Magic generators do not draw.
+     - moderate
+     - R1, R2 and RZ2 are res_high_po_1p41 with the same squares (L = 155.1
+       and 141 um). frontend_dc at tt gave 0.60 C on the schematic after the
+       change.
+     - frontend_dc at every corner and lvs of signoff/lewt_bias_core.toml.

@@ -111,3 +111,55 @@ does not miss.
 An adc_bridge with separate low and high thresholds passes an unknown state
 while the clock edge crosses between them, and Icarus saw two edges. Both
 thresholds are now half the digital supply.
+
+## 4 Drawn cells
+
+### 4.1 Unit width changes the model bin
+
+The drawn mirrors split each W = 8 um device into two W = 4 um units for the
+common-centroid rows. In the kit's models a W = 4 um unit falls in another bin
+than W = 8 um, and two units carry 15 % more current than one W = 8 um device
+at the same gate voltage. With only the core extracted and the bank still
+schematic, frontend_dc at tt gave 6.58 C. The core and the bank use the same
+W = 4 um units, so the ratio holds when both are extracted (0.57 C at tt,
+`signoff sim signoff/lewt.toml frontend_dc --corner tt`). The two cells are
+always simulated together from their extractions, and the mirror bank's own
+bench biases its copies from replicas drawn as the same two units.
+
+### 4.2 Steering charge of the bank
+
+The first floorplan of the bank injected -2.27 fC per transition at tt, against
+the 2 fC budget. The gate decoders drove about 20 fF of wiring each, and the
+gtv/gtd and gvd/gvv tracks ran side by side with 5 fF between each pair. The
+decoders were moved beside the switches, the risers were put between the
+devices and the tracks reordered. A riser beside a vg stub added 0.7 fF of
+coupling (1.25 fC per transition), so it was moved away from vg. At ff_hot the
+vg stubs still crossed the switches' unused gate contacts (2.04 fC), so the
+switches and decoders now have one gate contact each. The row reads 1.37 fC at
+tt, 0.92 fC at ss_cold and 1.90 fC at ff_hot
+(`signoff run signoff/lewt_mirror_bank.toml`). With every gate wire removed
+the extracted bank still injects 1.3 to 1.9 fC, so the remainder comes from
+the switch and decoder sizes.
+
+### 4.3 Wire-load capacitors refused by LVS
+
+The schematics' estimated wire loads (CW_*) are ideal capacitors, which LVS
+refuses. They were removed from both drawn cells, whose extraction now carries
+the real wiring (2.6 pF in all on the core).
+
+### 4.4 Metal rules of the generated devices
+
+The generator's gate contact on L = 0.15 um devices leaves 0.067 um2 of metal1,
+under the 0.083 um2 minimum area, so a metal1 pad is drawn on each. The MIM
+capacitor of the core sat 1.0 um from the VDDA track on metal3, under the
+1.34 um spacing to unrelated metal3 (capm.11), although the track is its own
+bottom-plate net. The capacitor was moved down 1 um. Metal2 stubs end 0.16 um
+past a via1 centre, because at 0.19 um the stubs of the W = 0.42 um NMOS came
+0.105 um apart.
+
+### 4.5 Operating point of the core bench
+
+The core's own loop bench has no start-up cell. At ff_hot its operating point
+fell into the zero-current state (vbp at 1.89 V, 1 nA of supply), and the loop
+gain never crossed unity. The deck sets .nodeset on vbp, vbv, vcp, vbn and vcm
+near their running values.
