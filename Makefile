@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layout demo crossings test check clean
+.PHONY: all build netlists layout pictures demo crossings test check clean
 
 all: demo
 
@@ -40,6 +40,12 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "Magic wrote no $@"; exit 1; }
+
+# layout pictures for the README, committed with their script
+pictures: $(patsubst %,doc/%_layout.png,$(DRAWN))
+
+doc/%_layout.png: build/layout/%.gds doc/plots/layout_png.py
+	$(PYTHON_EXE) doc/plots/layout_png.py $< $@ "make pictures from layout/$*.tcl"
 
 # ------------------------------------------------------------------------------
 # 128-cycle conversions at tt, 1.8 V, 27 C

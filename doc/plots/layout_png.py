@@ -47,7 +47,7 @@ def draw(gds, png, caption, width=640):
     view.max_hier()
 
     # the caption names the run that wrote the GDS
-    margin = 0.08 * box.height() + 4.0
+    margin = 0.04 * box.width() + 3.0
     ruler = lay.Annotation()
     ruler.p1 = db.DPoint(box.left, box.bottom - margin)
     ruler.p2 = db.DPoint(box.right, box.bottom - margin)
