@@ -68,8 +68,8 @@ proc conversion {bits {rising latched}} {
 
 # channel_dc.txt as the deck's echo lines write it
 set nominal_dc {
-    i_temp   -5.200000e-07
-    i_vbe    4.800000e-07
+    i_temp   5.200000e-07
+    i_vbe    -4.800000e-07
     i_supply -1.850000e-05
     result   6.000000e+01
     ready    1.800000e+00
@@ -176,7 +176,7 @@ test channel-1.3 {falling-edge bits that differ from the rising-edge ones} -body
 } -result {-6.5600 18.5000}
 
 test channel-1.4 {78 ones at 85 C with the currents of 85 C} -body {
-    set dc [with $nominal_dc i_temp -6.000000e-07 i_vbe 3.800000e-07 i_supply -2.210000e-05 result 7.800000e+01]
+    set dc [with $nominal_dc i_temp 6.000000e-07 i_vbe -3.800000e-07 i_supply -2.210000e-05 result 7.800000e+01]
     set f [measure [case $dc [conversion $bits78]] 85]
     list [dict get $f count_error] [dict get $f active_current_ua]
 } -result {-0.3673 22.1000}
@@ -191,7 +191,7 @@ test channel-1.6 {a bit between the rails outside the run window is ignored} -bo
 } -result -6.5600
 
 test channel-1.7 {I_TEMP 19 percent low is still accepted} -body {
-    dict exists [measure [case [with $nominal_dc i_temp -4.180000e-07] $latched]] count_error
+    dict exists [measure [case [with $nominal_dc i_temp 4.180000e-07] $latched]] count_error
 } -result 1
 
 test channel-1.8 {vector-name line is skipped} -body {
@@ -228,11 +228,11 @@ test channel-2.6 {logic result of the zeros} -body {
 } -returnCodes error -result {logic result 68 differs from the 60 ones on bit}
 
 test channel-2.7 {I_TEMP 21 percent high} -body {
-    channel::measure [case [with $nominal_dc i_temp -6.240000e-07] $latched] 27
+    channel::measure [case [with $nominal_dc i_temp 6.240000e-07] $latched] 27
 } -returnCodes error -match glob -result {I_TEMP = * is not within 20 % of *}
 
 test channel-2.8 {I_VBE 21 percent low} -body {
-    channel::measure [case [with $nominal_dc i_vbe 3.800000e-07] $latched] 27
+    channel::measure [case [with $nominal_dc i_vbe -3.800000e-07] $latched] 27
 } -returnCodes error -match glob -result {I_VBE = * is not within 20 % of *}
 
 test channel-2.9 {currents of 27 C at 85 C} -body {
@@ -240,13 +240,25 @@ test channel-2.9 {currents of 27 C at 85 C} -body {
 } -returnCodes error -match glob -result {I_VBE = * is not within 20 % of *}
 
 test channel-2.10 {currents of 85 C at -40 C} -body {
-    set dc [with $nominal_dc i_temp -6.000000e-07 i_vbe 3.800000e-07 result 7.800000e+01]
+    set dc [with $nominal_dc i_temp 6.000000e-07 i_vbe -3.800000e-07 result 7.800000e+01]
     channel::measure [case $dc [conversion $bits78]] -40
 } -returnCodes error -match glob -result {I_TEMP = * is not within 20 % of *}
 
 test channel-2.11 {dead bank} -body {
     channel::measure [case [with $nominal_dc i_temp 1.000000e-12 i_vbe -2.000000e-12] $latched] 27
 } -returnCodes error -match glob -result {I_TEMP = * is not within 20 % of *}
+
+test channel-2.25 {inverted copy bit, so each window reads the other current} -body {
+    channel::measure [case [with $nominal_dc i_temp -4.800000e-07 i_vbe 5.200000e-07] $latched] 27
+} -returnCodes error -result {copy currents of the wrong sign (I_TEMP -4.8e-07 A, I_VBE 5.2e-07 A)}
+
+test channel-2.26 {I_VBE entering the copy's virtual ground} -body {
+    channel::measure [case [with $nominal_dc i_vbe 4.800000e-07] $latched] 27
+} -returnCodes error -match glob -result {copy currents of the wrong sign*}
+
+test channel-2.27 {I_TEMP leaving the copy's virtual ground} -body {
+    channel::measure [case [with $nominal_dc i_temp -5.200000e-07] $latched] 27
+} -returnCodes error -match glob -result {copy currents of the wrong sign*}
 
 test channel-2.12 {ready never rose} -body {
     channel::measure [case [with $nominal_dc ready 2.000000e-03] $latched] 27
@@ -311,7 +323,7 @@ test channel-3.1 {prints both figures} -body {
 } -result {0 -6.5600 18.5000}
 
 test channel-3.2 {takes the temperature from SIGNOFF_TEMP} -body {
-    set dc [with $nominal_dc i_temp -6.000000e-07 i_vbe 3.800000e-07 result 7.800000e+01]
+    set dc [with $nominal_dc i_temp 6.000000e-07 i_vbe -3.800000e-07 result 7.800000e+01]
     set folder [case $dc [conversion $bits78]]
     list [lindex [run_program $folder 85] 0] [lindex [run_program $folder 27] 0]
 } -result {0 1}

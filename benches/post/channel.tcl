@@ -85,9 +85,14 @@ proc channel::measure {folder temp} {
             $charge_start $run_start]
     }
 
-    # DC ratio from WAKE, with its currents near their nominal values
-    set itemp [expr {abs([dict get $values i_temp])}]
-    set ivbe [expr {abs([dict get $values i_vbe])}]
+    # DC ratio from the bench copy, whose sense source sees I_TEMP enter its
+    # virtual ground and I_VBE leave it, with both near their nominal values
+    set itemp [dict get $values i_temp]
+    set ivbe [dict get $values i_vbe]
+    if {$itemp <= 0 || $ivbe >= 0} {
+        error [format "copy currents of the wrong sign (I_TEMP %.4g A, I_VBE %.4g A)" $itemp $ivbe]
+    }
+    set ivbe [expr {-$ivbe}]
     set itemp_nominal [expr {$itemp_27 * ($temp + 273.15) / 300.15}]
     set ivbe_nominal [expr {$ivbe_27 + $ivbe_slope * ($temp - 27.0)}]
     foreach {name value nominal} [list I_TEMP $itemp $itemp_nominal I_VBE $ivbe $ivbe_nominal] {
