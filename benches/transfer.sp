@@ -11,10 +11,10 @@
 * at every temperature. The post script takes its charge off each period, with
 * C_int measured on a copy of the integrator.
 *
-* The forcing overdrive of 60 mV gives about the mean decision delay of a loop
-* whose overdrive spreads evenly up to one step. The comparator's delay moves by
-* several ns with its overdrive, whose spread in the loop follows the ratio, so
-* the charges hold for that overdrive only.
+* The comparator's SR latch takes its decision on the delayed clock clkr, so the
+* steering moves at a fixed time after the edge whatever the overdrive, and the
+* charges forced at 60 mV hold for the loop's spread of overdrives. A time step
+* above 2 ns let the latch settle to its other state before clkr.
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
@@ -122,7 +122,7 @@ foreach temp_c -40 27 85
   let i_balance = ($i_temp_value - i_vbe) / 2
   set i_balance_value = "$&i_balance"
   alter ibal dc = $i_balance_value
-  tran 2n 30u 0 10n
+  tran 2n 30u 0 2n
 
   let held_k = v(out_k) - v(vg_k)
   meas tran held_before find held_k at=1.45u

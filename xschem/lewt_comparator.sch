@@ -281,7 +281,7 @@ T {series pair, 10 fF load} 1270 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MNA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l166 sig_type=std_logic lab=set}
 C {lab_pin.sym} 1220 870 0 1 {name=l167 sig_type=std_logic lab=bitb}
-C {lab_pin.sym} 1220 930 0 1 {name=l168 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1220 930 0 1 {name=l168 sig_type=std_logic lab=seta}
 C {lab_pin.sym} 1220 900 0 1 {name=l169 sig_type=std_logic lab=VSSA}
 T {minimum} 1270 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1050 0 0 {name=MNA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -319,7 +319,7 @@ T {minimum} 2070 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1250 0 0 {name=MNB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1250 0 0 {name=l190 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 2020 1220 0 1 {name=l191 sig_type=std_logic lab=bit}
-C {lab_pin.sym} 2020 1280 0 1 {name=l192 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2020 1280 0 1 {name=l192 sig_type=std_logic lab=cleara}
 C {lab_pin.sym} 2020 1250 0 1 {name=l193 sig_type=std_logic lab=VSSA}
 T {minimum} 2070 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MNB3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -328,3 +328,88 @@ C {lab_pin.sym} 2020 1370 0 1 {name=l195 sig_type=std_logic lab=bit}
 C {lab_pin.sym} 2020 1430 0 1 {name=l196 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2020 1400 0 1 {name=l197 sig_type=std_logic lab=VSSA}
 T {minimum} 2070 1390 0 0 0.2 0.2 {}
+T {---- retiming of the SR latch ----} 2360 -120 0 0 0.3 0.3 {}
+T {set and clear reach the latch only while clkr is high, so the
+steering changes at a fixed delay after the clock edge and
+not when the comparator resolves. A transition then carries
+the same charge whatever the overdrive.} 2360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPA3 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 0 {name=l901 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 2420 -30 0 1 {name=l902 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2420 30 0 1 {name=l903 sig_type=std_logic lab=nora}
+C {lab_pin.sym} 2420 0 0 1 {name=l904 sig_type=std_logic lab=VDDA}
+T {parallel to MPA1} 2470 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=MNA3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 150 0 0 {name=l905 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 2420 120 0 1 {name=l906 sig_type=std_logic lab=seta}
+C {lab_pin.sym} 2420 180 0 1 {name=l907 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2420 150 0 1 {name=l908 sig_type=std_logic lab=VSSA}
+T {minimum} 2470 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPB4 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 300 0 0 {name=l909 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 2420 270 0 1 {name=l910 sig_type=std_logic lab=norb1}
+C {lab_pin.sym} 2420 330 0 1 {name=l911 sig_type=std_logic lab=norb2}
+C {lab_pin.sym} 2420 300 0 1 {name=l912 sig_type=std_logic lab=VDDA}
+T {parallel to MPB2} 2470 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 450 0 0 {name=MNB4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 450 0 0 {name=l913 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 2420 420 0 1 {name=l914 sig_type=std_logic lab=cleara}
+C {lab_pin.sym} 2420 480 0 1 {name=l915 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2420 450 0 1 {name=l916 sig_type=std_logic lab=VSSA}
+T {minimum} 2470 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPR5 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=l917 sig_type=std_logic lab=clkg}
+C {lab_pin.sym} 2820 -30 0 1 {name=l918 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2820 30 0 1 {name=l919 sig_type=std_logic lab=clkrn}
+C {lab_pin.sym} 2820 0 0 1 {name=l920 sig_type=std_logic lab=VDDA}
+T {minimum, fast release} 2870 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 150 0 0 {name=MNR5 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 150 0 0 {name=l921 sig_type=std_logic lab=clkg}
+C {lab_pin.sym} 2820 120 0 1 {name=l922 sig_type=std_logic lab=clkrn}
+C {lab_pin.sym} 2820 180 0 1 {name=l923 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 150 0 1 {name=l924 sig_type=std_logic lab=VSSA}
+T {long L, sets the delay} 2870 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MCD L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 300 0 0 {name=l925 sig_type=std_logic lab=clkrn}
+C {lab_pin.sym} 2820 270 0 1 {name=l926 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 330 0 1 {name=l927 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 300 0 1 {name=l928 sig_type=std_logic lab=VSSA}
+T {MOS cap, about 0.2 pF} 2870 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 450 0 0 {name=MPR6 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 450 0 0 {name=l929 sig_type=std_logic lab=clkrn}
+C {lab_pin.sym} 2820 420 0 1 {name=l930 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2820 480 0 1 {name=l931 sig_type=std_logic lab=clkrx}
+C {lab_pin.sym} 2820 450 0 1 {name=l932 sig_type=std_logic lab=VDDA}
+T {L=1 limits crowbar on the slow edge} 2870 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNR6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 600 0 0 {name=l933 sig_type=std_logic lab=clkrn}
+C {lab_pin.sym} 2820 570 0 1 {name=l934 sig_type=std_logic lab=clkrx}
+C {lab_pin.sym} 2820 630 0 1 {name=l935 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 600 0 1 {name=l936 sig_type=std_logic lab=VSSA}
+T {L=1 limits crowbar on the slow edge} 2870 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 750 0 0 {name=MPR7 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 750 0 0 {name=l1001 sig_type=std_logic lab=clkrx}
+C {lab_pin.sym} 2820 720 0 1 {name=l1002 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2820 780 0 1 {name=l1003 sig_type=std_logic lab=clkry}
+C {lab_pin.sym} 2820 750 0 1 {name=l1004 sig_type=std_logic lab=VDDA}
+T {minimum} 2870 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MNR7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 900 0 0 {name=l1005 sig_type=std_logic lab=clkrx}
+C {lab_pin.sym} 2820 870 0 1 {name=l1006 sig_type=std_logic lab=clkry}
+C {lab_pin.sym} 2820 930 0 1 {name=l1007 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 900 0 1 {name=l1008 sig_type=std_logic lab=VSSA}
+T {minimum} 2870 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1050 0 0 {name=MPR8 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 1050 0 0 {name=l1009 sig_type=std_logic lab=clkry}
+C {lab_pin.sym} 2820 1020 0 1 {name=l1010 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2820 1080 0 1 {name=l1011 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 2820 1050 0 1 {name=l1012 sig_type=std_logic lab=VDDA}
+T {drives four gates} 2870 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MNR8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 1200 0 0 {name=l1013 sig_type=std_logic lab=clkry}
+C {lab_pin.sym} 2820 1170 0 1 {name=l1014 sig_type=std_logic lab=clkr}
+C {lab_pin.sym} 2820 1230 0 1 {name=l1015 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 1200 0 1 {name=l1016 sig_type=std_logic lab=VSSA}
+T {minimum} 2870 1190 0 0 0.2 0.2 {}
+T {Two more stages square up clkr, because a slow clkr edge
+let the latch flip while set or clear was still rising.} 3200 700 0 0 0.2 0.2 {}
