@@ -92,6 +92,18 @@ S2, and a third reading, before the core was drawn, added R9 to R12. The table b
        idle; ready holds until the next accepted start.
      - logic_bench (start held high past ready, start pulses during a
        conversion).
+   * - R9
+     - The modulator converts a ratio about 0.0018 above the DC ratio at tt
+       and 27 C, and the difference moves with temperature, so it adds to the
+       error after trim. No 128-cycle row can resolve it.
+     - serious
+     - The transfer bench measures the charge of each period for a 0, a 1
+       and each transition at -40, 27 and 85 C. The project's row transfer
+       holds the converted ratio's move from its 27 C value to 0.5 C. The
+       first measurement missed at ff_hot (0.65 C), so the comparator's SR
+       latch now changes on a delayed clock, which makes the two transition
+       charges cancel (design notes, section 5).
+     - transfer bench and row at every corner in signoff/lewt.toml.
    * - R10
      - The channel deck read I_TEMP and I_VBE through device probes inside
        the bank. An extracted bank renumbers its devices, so every channel

@@ -163,3 +163,42 @@ The core's own loop bench has no start-up cell. At ff_hot its operating point
 fell into the zero-current state (vbp at 1.89 V, 1 nA of supply), and the loop
 gain never crossed unity. The deck sets .nodeset on vbp, vbv, vcp, vbn and vcm
 near their running values.
+
+## 5 Transfer error of the modulator
+
+### 5.1 Transition charge from the comparator's decision time
+
+The transfer bench (`signoff sim signoff/lewt.toml transfer`) measures the
+charge of each period for a 0, a 1 and each transition, and converts it into
+the ratio that the loop converts. With the SR latch following the comparator
+directly, the row missed at ff_hot with 0.65 C against 0.5 C (0.40 C at tt,
+0.20 C at ss_cold). The steering changed when the comparator resolved, and the
+bit rose 3.6 to 4.6 ns later than it fell, so the sum of the two transition
+charges was -4.5 fC at -40 C and -7.6 fC at 85 C (I_TEMP + I_VBE times the
+delay difference). The comparator's decision time also follows its overdrive,
+whose spread in the loop follows the ratio, so a forced bit pattern at one
+overdrive could not stand for the loop.
+
+The SR latch now takes set and clear only while a delayed clock clkr is high.
+clkr follows the gated clock through a long-L inverter loaded by a 0.2 pF MOS
+capacitor, about 94 ns at tt and 27 C, well after the comparator has resolved.
+Both transitions then happen on the same clkr edge, and the two transition
+charges cancel to 0.2 fC.
+
+### 5.2 A slow clkr edge
+
+The first delayed clock came straight from the slow stage. Its edge took tens
+of ns, and the latch flipped when set or clear and clkr had both risen far
+enough, which again depended on the decision. Two minimum inverters now square
+up clkr.
+
+### 5.3 The latch settled in its other state between time steps
+
+After the fix above the bench still read 1.91 C at tt. A probe run showed the
+SR latch flipping about 10 ns before clkr in a single 2 ns time step, and with
+the maximum step at 1 ns it flipped on clkr every cycle. With a 10 ns maximum
+step, Newton's iteration let the held latch settle in its other state. The
+transfer bench now runs with a 2 ns maximum step (four minutes a corner). The
+old comparator at the same step still misses at ff_hot with 0.66 C, so the
+retiming is needed. With both, the row reads 0.049 C at tt and 0.061 C at
+ff_hot.
