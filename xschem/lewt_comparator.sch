@@ -363,12 +363,12 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l918 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2820 30 0 1 {name=l919 sig_type=std_logic lab=clkrn}
 C {lab_pin.sym} 2820 0 0 1 {name=l920 sig_type=std_logic lab=VDDA}
 T {minimum, fast release} 2870 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 150 0 0 {name=MNR5 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 150 0 0 {name=MNR5 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 150 0 0 {name=l921 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 2820 120 0 1 {name=l922 sig_type=std_logic lab=clkrn}
 C {lab_pin.sym} 2820 180 0 1 {name=l923 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2820 150 0 1 {name=l924 sig_type=std_logic lab=VSSA}
-T {long L, sets the delay} 2870 140 0 0 0.2 0.2 {}
+T {long L sets the delay. L=20 at this width gives NaN in the ss model at -40 C} 2870 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MCD L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 300 0 0 {name=l925 sig_type=std_logic lab=clkrn}
 C {lab_pin.sym} 2820 270 0 1 {name=l926 sig_type=std_logic lab=VSSA}

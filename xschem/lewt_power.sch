@@ -141,15 +141,15 @@ C {lab_pin.sym} 520 480 0 1 {name=l90 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 520 450 0 1 {name=l91 sig_type=std_logic lab=VSSA}
 T {L=1, leaks little when off} 570 440 0 0 0.2 0.2 {}
 T {---- start-up ----} 1060 -120 0 0 0.3 0.3 {}
-T {The replica unit pulls sense up against a long NMOS string. Below about
-a third of the unit current sense stays low, kick is high and the injector
+T {The replica pulls sense up against a long NMOS string. While the core
+current is low sense stays low, kick is high and the injector
 pulls vbp down. The loop works in DC and on any supply ramp.} 1060 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MREP L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MREP L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=l92 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 70 0 1 {name=l93 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 130 0 1 {name=l94 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1120 100 0 1 {name=l95 sig_type=std_logic lab=VDDA}
-T {unit replica} 1170 90 0 0 0.2 0.2 {}
+T {twice the unit, so kick stays off at ff, 1.98 V, -40 C with high R} 1170 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MREF1 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 300 0 0 {name=l96 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1120 270 0 1 {name=l97 sig_type=std_logic lab=sense}
