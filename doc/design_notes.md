@@ -202,3 +202,24 @@ transfer bench now runs with a 2 ns maximum step (four minutes a corner). The
 old comparator at the same step still misses at ff_hot with 0.66 C, so the
 retiming is needed. With both, the row reads 0.049 C at tt and 0.061 C at
 ff_hot.
+
+## 6 Crossing corners
+
+### 6.1 Start-up injector left on at ff with high resistance
+
+At ff with high resistance and capacitance, 1.98 V and -40 C (`make
+crossings`), the trimmed error reached 11.5 C. The start-up replica's sense node
+sat at 0.77 V, below the kick inverter's threshold, so the injector stayed
+half on and pulled vbp down. I_TEMP was 8 % high at -40 C and 3 % at -35 C. The
+replica is now twice the unit (W = 8 um, L = 8 um), which lifts sense near the
+supply in normal operation, and the error there is 0.55 C. The case is kept as
+the row crossing_inaccuracy of signoff/lewt_crossing.toml.
+
+### 6.2 Model NaN in the comparator's delay stage
+
+The first delay stage of the retimed comparator used an nfet_01v8 of W = 0.42 um
+and L = 20 um. At ss and -40 C the kit's model of that size returned NaN and
+every operating point with run high failed (start-up and channel at both ss
+crossings). L = 16 um at the same width, which the power cell already uses,
+converges. The case is kept as the row crossing_startup of
+signoff/lewt_crossing.toml, and ss_cold covers it in signoff/lewt.toml.
