@@ -114,8 +114,8 @@ below.
 ## 4 Use
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim,
-xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
-FLOW_HOME, and the sky130A PDK in PDK_ROOT. On a fresh machine the two
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in FLOW_HOME, and the sky130A PDK in PDK_ROOT. On a fresh machine the two
 commands below do all the set-up they need.
 
     make          # netlists, logic, 128-cycle conversions at tt and 27 C
@@ -124,6 +124,12 @@ commands below do all the set-up they need.
 `make` runs the conversion from reset and the two runs that start 20 mV off
 the comparator threshold, then prints the DC ratio, the number of ones and the
 temperature they read for the first.
+`make layout` draws the bias core and the mirror bank under build/layout from
+their Magic scripts, and `make pictures` redraws the layout pictures in doc/.
+`make crossings` runs each block's bench at the crossing corners (ss and ff
+against supply, sf and fs over temperature, passives against transistors) and
+rewrites doc/crossings.md. It takes about 20 minutes on 8 cores and is not
+part of `make check`.
 `make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
@@ -133,10 +139,11 @@ signoff/pending.
 | Folder | Contents |
 |---|---|
 | xschem | leaf cell schematics |
+| layout | Magic scripts of the drawn cells |
 | netlist | lewt_channel top netlist |
 | rtl | lewt_control and its testbenches |
 | flow | OpenROAD flow configuration for lewt_control |
 | benches | ngspice benches and their measurement scripts (post) |
 | signoff | sign-off configuration, locked limits and the pending list |
-| tests | tests of the measurement scripts, with their cases |
-| doc | design review log and design notes |
+| tests | tests of the measurement scripts, with their cases and planted faults |
+| doc | design review log, design notes, crossing table, layout pictures |
