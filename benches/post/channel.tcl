@@ -19,21 +19,7 @@ namespace eval channel {
 }
 
 proc channel::read_values {path} {
-    if {![file readable $path]} { error "missing data file $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set values {}
-    foreach line [split [string trim $text] "\n"] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            error "garbled line '$line' in $path"
-        }
-        dict set values [lindex $line 0] [expr {double([lindex $line 1])}]
-    }
-    foreach name {i_temp i_vbe i_supply result ready half run_start charge_start} {
-        if {![dict exists $values $name]} { error "no '$name' in $path" }
-    }
-    return $values
+    lewt::read_values $path {i_temp i_vbe i_supply result ready half run_start charge_start}
 }
 
 # Bits as the logic takes them: at each falling clock edge with run high.

@@ -16,6 +16,26 @@ namespace eval lewt {
 # Input
 # ------------------------------------------------------------------------------
 
+# Reads "name value" lines into a dict. A missing file, a garbled line or a
+# missing name is an error.
+proc lewt::read_values {path names} {
+    if {![file readable $path]} { error "missing data file $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach line [split [string trim $text] "\n"] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "garbled line '$line' in $path"
+        }
+        dict set values [lindex $line 0] [expr {double([lindex $line 1])}]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} { error "no '$name' in $path" }
+    }
+    return $values
+}
+
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 # Returns a list of rows, each a list of numbers. Any missing file, empty
 # table, short row or non-numeric field is an error.

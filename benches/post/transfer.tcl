@@ -23,21 +23,7 @@ namespace eval transfer {
 # ------------------------------------------------------------------------------
 
 proc transfer::read_values {path} {
-    if {![file readable $path]} { error "missing data file $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set values {}
-    foreach line [split [string trim $text] "\n"] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            error "garbled line '$line' in $path"
-        }
-        dict set values [lindex $line 0] [expr {double([lindex $line 1])}]
-    }
-    foreach name {temp vdd i_temp i_vbe i_balance c_int period first_sample cycles} {
-        if {![dict exists $values $name]} { error "no '$name' in $path" }
-    }
-    return $values
+    lewt::read_values $path {temp vdd i_temp i_vbe i_balance c_int period first_sample cycles}
 }
 
 # Values of every column at the given increasing times, by linear
