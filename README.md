@@ -10,7 +10,7 @@ current-mode delta-sigma loop digitises
 which is nearly proportional to absolute temperature (about 0.41 at -40 C and
 0.60 at 85 C). Synthesisable control logic wakes the analog channel, runs the
 conversion window, counts the ones and subtracts a one-point trim word. The
-macro draws 17 uA while converting and under 0.1 uA when powered down.
+macro draws 16 uA while converting and under 0.1 uA when powered down.
 
 ## 1 Block diagram
 
@@ -49,36 +49,56 @@ in the digital domain and reaches the channel through kit standard cells.
 
 ## 2 Results
 
-The table below gives every limit of the specification with the value from
-the schematic. Each figure is the worst over the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), and over the temperatures a
-row names, from `signoff sim signoff/lewt.toml BENCH` runs of the benches
-frontend_dc (30 mismatch samples at tt), channel, powerdown, wakeup, startup,
-integrator_ac and bias_ac on 2026-12-22. The logic figures are from
-`signoff run signoff/lewt.toml` on the same day. No layout is extracted yet.
+The table below gives every limit of the specification and the project's own
+rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
+figures are from one run of `.ci/run` (that is, `make check`, with
+`signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
+and lewt_crossing.toml) on a clean clone on 2026-12-22, which took 12.5 minutes
+on 8 cores. The source column says which cells the figure was simulated from.
+"Extracted" means that the bias core and the mirror bank are simulated from
+their capacitance-only extraction and the other cells from their schematics.
 
 | Row | Limit | Value | Source |
 |---|---|---|---|
-| inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.75 C (ff_hot) | schematic |
-| inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.26 C (ss_cold) | schematic |
-| mismatch sigma after trim, -40 C | 0.7 C | 0.55 C | schematic |
-| mismatch sigma after trim, 85 C | 0.7 C | 0.37 C | schematic |
-| mismatch sigma before trim, 27 C (reported) | none | 2.06 C | schematic |
-| count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | 0.62 | schematic |
-| count error, 128 cycles, every corner | ±2 | 0.66 (ss_cold, 27 C) | schematic |
-| active current, tt | 25 uA | 17.0 uA | schematic |
-| power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | schematic |
-| wake-up to 1 % of the final ratio | 50 us | 35.9 us (tt) | schematic |
-| bias error after 10 us and 1 ms supply ramps | 1 % | 0.002 % | schematic |
-| integrator phase margin | 55 deg | 70.1 deg (ff_hot) | schematic |
-| bias loop phase margin | 45 deg | 58.4 deg (tt) | schematic |
+| inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.76 C (ff_hot) | extracted |
+| inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.35 C (ss_cold) | extracted |
+| mismatch sigma after trim, -40 C | 0.7 C | 0.47 C | extracted |
+| mismatch sigma after trim, 85 C | 0.7 C | 0.36 C | extracted |
+| mismatch sigma before trim, 27 C (reported) | none | 2.68 C | extracted |
+| count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | -0.38 | extracted |
+| count error, 128 cycles, each corner at its own temperature | ±2 | 1.05 (ss_cold) | extracted |
+| count error, 128 cycles, 27 C at every corner | ±2 | 0.66 (ss_cold) | extracted |
+| count error, start 20 mV off the threshold (project row) | ±2 | 0.62 | extracted |
+| transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.062 C (ss_cold) | extracted |
+| active current, tt | 25 uA | 15.8 uA | extracted |
+| power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | extracted |
+| wake-up to 1 % of the final ratio | 50 us | 44.1 us (tt) | extracted |
+| bias error after 10 us and 1 ms supply ramps | 1 % | 0.003 % (ss_cold) | extracted |
+| integrator phase margin, extracted bank as load | 55 deg | 69.3 deg (ff_hot) | extracted |
+| bias loop phase margin | 45 deg | 56.7 deg (tt) | extracted |
+| bias core alone, loop phase margin (project row) | 45 deg | 56.7 deg (tt) | extracted core |
+| mirror bank alone, charge per steering transition (project row) | 2 fC | 1.90 fC (ff_hot) | extracted bank |
+| DRC errors and LVS of the drawn cells | 0, match | 0, match | layout |
 | logic bench failures | 0 | 0 | RTL |
 | logic setup and hold slack | 0 ns | 300.0 ns and 0.24 ns | routed sky130hd |
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
 | model agreement and model inaccuracy | ±2 counts, 2 C | not built | |
 
-Open items, including the model and the layout of the bias core and mirror
-bank, are listed in signoff/pending.
+The crossing cases kept in signoff/lewt_crossing.toml are met on the
+schematics of the undrawn cells. Their rows stay open in signoff/pending,
+because a configuration of kind analog judges a row only when every cell of
+its bench is drawn. The full crossing table is doc/crossings.md.
+
+The drawn cells are shown below. The bias core measures 281 by 338 um with
+2.6 pF of extracted wiring, and the mirror bank 138 by 48 um with 0.57 pF.
+
+![bias core layout](doc/lewt_bias_core_layout.png)
+
+![mirror bank layout](doc/lewt_mirror_bank_layout.png)
+
+Open items, including the real-number model and the datasheet, are listed in
+signoff/pending.
 
 ## 3 Ports
 

@@ -164,6 +164,13 @@ fell into the zero-current state (vbp at 1.89 V, 1 nA of supply), and the loop
 gain never crossed unity. The deck sets .nodeset on vbp, vbv, vcp, vbn and vcm
 near their running values.
 
+### 4.6 Wake-up slower with the extracted core
+
+The extracted core adds 2.6 pF of wiring to its nodes, and the wake-up time at
+tt rose from 35.9 us on the schematic to 44.1 us (`.ci/run` on a clean clone),
+against the 50 us limit. No change was made. The margin is smaller than on the
+schematic and is watched in every run of the wakeup row.
+
 ## 5 Transfer error of the modulator
 
 ### 5.1 Transition charge from the comparator's decision time
@@ -200,8 +207,10 @@ the maximum step at 1 ns it flipped on clkr every cycle. With a 10 ns maximum
 step, Newton's iteration let the held latch settle in its other state. The
 transfer bench now runs with a 2 ns maximum step (four minutes a corner). The
 old comparator at the same step still misses at ff_hot with 0.66 C, so the
-retiming is needed. With both, the row reads 0.049 C at tt and 0.061 C at
-ff_hot.
+retiming is needed. With both, the row read 0.049 C at tt and 0.061 C at
+ff_hot (`signoff sim`, delay stage at L = 20 um). With the final L = 16 um
+delay stage (section 6.2), the clean-clone run of `.ci/run` gives 0.044 to
+0.062 C over the three corners, worst at ss_cold.
 
 ## 6 Crossing corners
 
