@@ -90,8 +90,15 @@ schematics of the undrawn cells. Their rows stay open in signoff/pending,
 because a configuration of kind analog judges a row only when every cell of
 its bench is drawn. The full crossing table is doc/crossings.md.
 
-The drawn cells are shown below. The bias core measures 281 by 338 um with
+The drawn cells are shown below. The bias core measures 296 by 338 um with
 2.6 pF of extracted wiring, and the mirror bank 138 by 48 um with 0.57 pF.
+
+The matched groups are drawn in common-centroid form. Q1 sits at the centre
+of the 3 by 3 pnp array. M1 to M4 form one row of W = 4 um units (ABCDDCBA)
+with dummies at both ends, and MT and MV one row in the bank (dummy, MT, MV,
+MV, MT, dummy), each unit stacked with its cascode on a strapped mid node. R1's
+three segments sit at places 7, 21 and 35 of the one array of 43 segments, so
+their centroid is the array's centre. NR1 and NR2 and both loop amplifier input pairs are ABBA.
 
 ![bias core layout](doc/lewt_bias_core_layout.png)
 
