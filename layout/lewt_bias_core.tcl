@@ -378,10 +378,10 @@ set amplifier_bottom {
     {A1NO2  nfet_01v8     4  20 xno     nm1  VSSA}
     {A1NO   nfet_01v8     4  20 no1     nm1  xno}
     {A1NOC  nfet_01v8     4  1  vbp_amp vnc  no1}
-    {A2IP_1 nfet_01v8_lvt 4  4  dp2     e    t2}
-    {A2IN_1 nfet_01v8_lvt 4  4  dn2     d    t2}
-    {A2IN_2 nfet_01v8_lvt 4  4  dn2     d    t2}
-    {A2IP_2 nfet_01v8_lvt 4  4  dp2     e    t2}
+    {A2IP_1 nfet_01v8_lvt 8  4  dp2     e    t2}
+    {A2IN_1 nfet_01v8_lvt 8  4  dn2     d    t2}
+    {A2IN_2 nfet_01v8_lvt 8  4  dn2     d    t2}
+    {A2IP_2 nfet_01v8_lvt 8  4  dp2     e    t2}
     {A2T1   nfet_01v8     1  8  t2      vbn  VSSA}
     {A2T2   nfet_01v8     1  8  t2      vbn  VSSA}
     {A2ND   nfet_01v8     2  10 nm2     nm2  VSSA}

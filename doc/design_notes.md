@@ -232,3 +232,18 @@ every operating point with run high failed (start-up and channel at both ss
 crossings). L = 16 um at the same width, which the power cell already uses,
 converges. The case is kept as the row crossing_startup of
 signoff/lewt_crossing.toml, and ss_cold covers it in signoff/lewt.toml.
+
+## 7 Late layout change
+
+### 7.1 VBE amplifier pair drawn ABBA
+
+The first drawing placed the VBE amplifier's input pair (A2IP and A2IN, W = 8
+um, L = 4 um) side by side. Drawn ABBA as W = 4 um units, the mismatch sigma
+after trim at -40 C rose from 0.47 C to 0.685 C in the clean-clone run of
+`.ci/run`, against the 0.7 C limit, because the smaller units fall in another
+model bin. The pair is now W = 16 um in the schematic, drawn ABBA as W = 8 um
+units. `signoff sim signoff/lewt.toml frontend_dc --corner tt` gives a sigma
+of 0.63 C at -40 C and 0.50 C at 85 C, and `bias_ac` at ff_hot a loop margin of
+50.9 deg. Both are met with less margin than the side-by-side pair had. The
+30 samples use the same seeds in every run, but a changed device count
+reorders the draws, so part of the change may be sampling.
