@@ -54,30 +54,30 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
-and lewt_crossing.toml) on a clean clone on 2026-12-22, which took 12.5 minutes
+and lewt_crossing.toml) on a clean clone on 2026-12-22, which took 12 minutes
 on 8 cores. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
 their capacitance-only extraction and the other cells from their schematics.
 
 | Row | Limit | Value | Source |
 |---|---|---|---|
-| inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.76 C (ff_hot) | extracted |
-| inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.35 C (ss_cold) | extracted |
-| mismatch sigma after trim, -40 C | 0.7 C | 0.47 C | extracted |
-| mismatch sigma after trim, 85 C | 0.7 C | 0.36 C | extracted |
-| mismatch sigma before trim, 27 C (reported) | none | 2.68 C | extracted |
+| inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.77 C (ff_hot) | extracted |
+| inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.36 C (ss_cold) | extracted |
+| mismatch sigma after trim, -40 C | 0.7 C | 0.63 C | extracted |
+| mismatch sigma after trim, 85 C | 0.7 C | 0.50 C | extracted |
+| mismatch sigma before trim, 27 C (reported) | none | 3.14 C | extracted |
 | count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | -0.38 | extracted |
-| count error, 128 cycles, each corner at its own temperature | ±2 | 1.05 (ss_cold) | extracted |
+| count error, 128 cycles, each corner at its own temperature | ±2 | 1.06 (ss_cold) | extracted |
 | count error, 128 cycles, 27 C at every corner | ±2 | 0.66 (ss_cold) | extracted |
 | count error, start 20 mV off the threshold (project row) | ±2 | 0.62 | extracted |
 | transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.062 C (ss_cold) | extracted |
 | active current, tt | 25 uA | 15.8 uA | extracted |
 | power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | extracted |
-| wake-up to 1 % of the final ratio | 50 us | 44.1 us (tt) | extracted |
+| wake-up to 1 % of the final ratio | 50 us | 45.4 us (tt) | extracted |
 | bias error after 10 us and 1 ms supply ramps | 1 % | 0.003 % (ss_cold) | extracted |
 | integrator phase margin, extracted bank as load | 55 deg | 69.3 deg (ff_hot) | extracted |
-| bias loop phase margin | 45 deg | 56.7 deg (tt) | extracted |
-| bias core alone, loop phase margin (project row) | 45 deg | 56.7 deg (tt) | extracted core |
+| bias loop phase margin | 45 deg | 50.9 deg (ff_hot) | extracted |
+| bias core alone, loop phase margin (project row) | 45 deg | 50.9 deg (ff_hot) | extracted core |
 | mirror bank alone, charge per steering transition (project row) | 2 fC | 1.90 fC (ff_hot) | extracted bank |
 | DRC errors and LVS of the drawn cells | 0, match | 0, match | layout |
 | logic bench failures | 0 | 0 | RTL |

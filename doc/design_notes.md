@@ -168,7 +168,7 @@ near their running values.
 
 The extracted core adds 2.6 pF of wiring to its nodes, and the wake-up time at
 tt rose from 35.9 us on the schematic to 44.1 us (`.ci/run` on a clean clone),
-against the 50 us limit. No change was made. The margin is smaller than on the
+and to 45.4 us after the change of section 7.1, against the 50 us limit. The circuit was not changed for it. The margin is smaller than on the
 schematic and is watched in every run of the wakeup row.
 
 ## 5 Transfer error of the modulator
@@ -240,10 +240,10 @@ signoff/lewt_crossing.toml, and ss_cold covers it in signoff/lewt.toml.
 The first drawing placed the VBE amplifier's input pair (A2IP and A2IN, W = 8
 um, L = 4 um) side by side. Drawn ABBA as W = 4 um units, the mismatch sigma
 after trim at -40 C rose from 0.47 C to 0.685 C in the clean-clone run of
-`.ci/run`, against the 0.7 C limit, because the smaller units fall in another
-model bin. The pair is now W = 16 um in the schematic, drawn ABBA as W = 8 um
+`.ci/run`, against the 0.7 C limit. The smaller units fall in another model bin,
+which is the likely cause, although it was not isolated. The pair is now W = 16 um in the schematic, drawn ABBA as W = 8 um
 units. `signoff sim signoff/lewt.toml frontend_dc --corner tt` gives a sigma
 of 0.63 C at -40 C and 0.50 C at 85 C, and `bias_ac` at ff_hot a loop margin of
-50.9 deg. Both are met with less margin than the side-by-side pair had. The
+50.9 deg. Both are met with less margin than the side-by-side pair had. The clean-clone run of `.ci/run` gives the same figures. The
 30 samples use the same seeds in every run, but a changed device count
 reorders the draws, so part of the change may be sampling.
