@@ -411,5 +411,5 @@ C {lab_pin.sym} 2820 1170 0 1 {name=l1014 sig_type=std_logic lab=clkr}
 C {lab_pin.sym} 2820 1230 0 1 {name=l1015 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2820 1200 0 1 {name=l1016 sig_type=std_logic lab=VSSA}
 T {minimum} 2870 1190 0 0 0.2 0.2 {}
-T {Two more stages square up clkr, because a slow clkr edge
-let the latch flip while set or clear was still rising.} 3200 700 0 0 0.2 0.2 {}
+T {Two more stages square up clkr, so the latch sees one
+fast edge rather than the slow ramp of clkrn.} 3200 700 0 0 0.2 0.2 {}

@@ -171,11 +171,9 @@ proc transfer::at_temp {folder temp} {
     set rows [lewt::read_table [file join $folder transfer_${temp}_wave.txt] 5]
     set result [charges [periods $rows $values]]
     dict with result {}
+    set mu_conv [converted $q0 $q1 $q01 $q10]
 
     # the steady charges must be the copy's currents, or the pattern missed the bank
-    if {$q0 >= 0 || $q1 <= 0} {
-        error [format "steady charges of the wrong sign at %s C (Q0 %.4g C, Q1 %.4g C)" $temp $q0 $q1]
-    }
     set period [dict get $values period]
     foreach {name charge current} [list Q0 [expr {-$q0}] $itemp Q1 $q1 $ivbe] {
         if {abs($charge / ($current * $period) - 1.0) > $steady_window} {
@@ -185,7 +183,6 @@ proc transfer::at_temp {folder temp} {
     }
 
     set mu_steady [expr {$q0 / ($q0 - $q1)}]
-    set mu_conv [converted $q0 $q1 $q01 $q10]
     dict set result mu_dc $mu_dc
     dict set result mu_steady $mu_steady
     dict set result mu_conv $mu_conv

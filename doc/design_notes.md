@@ -188,16 +188,19 @@ overdrive could not stand for the loop.
 
 The SR latch now takes set and clear only while a delayed clock clkr is high.
 clkr follows the gated clock through a long-L inverter loaded by a 0.2 pF MOS
-capacitor, about 94 ns at tt and 27 C, well after the comparator has resolved.
+capacitor, about 75 ns at tt and 27 C (a probe deck of the comparator alone),
+well after the comparator has resolved.
 Both transitions then happen on the same clkr edge, and the two transition
 charges cancel to 0.2 fC.
 
 ### 5.2 A slow clkr edge
 
-The first delayed clock came straight from the slow stage. Its edge took tens
-of ns, and the latch flipped when set or clear and clkr had both risen far
-enough, which again depended on the decision. Two minimum inverters now square
-up clkr.
+The first delayed clock came straight from the slow stage, and its edge took
+tens of ns. The bench then showed the latch flipping up to 10 ns before clkr,
+which was first put down to that slow edge, and two minimum inverters were
+added to square up clkr. The early flips remained, and section 5.3 traces them
+to the bench's time step. The two inverters were kept, so that the latch sees
+one fast edge.
 
 ### 5.3 The latch settled in its other state between time steps
 
