@@ -9,10 +9,8 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root benches post bias_ac.tcl]
 source $script
 
-# scratch folders live outside the project
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lewt_bias_ac_[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder bias_ac]
 
 # ------------------------------------------------------------------------------
 # Synthetic probe files
@@ -94,17 +92,6 @@ proc edited {name edit} {
     puts -nonewline $channel [apply $edit $text]
     close $channel
     return $new
-}
-
-proc capture {args} {
-    rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
-    set ::captured ""
-    set code [catch {uplevel 1 $args} message]
-    rename ::puts {}
-    rename ::real_puts ::puts
-    if {$code} { error $message }
-    return $::captured
 }
 
 # phase margin lines as a dict: vbp, vbv and worst

@@ -9,10 +9,8 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root benches post channel.tcl]
 source $script
 
-# scratch folders live outside the project
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lewt_channel_[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder channel]
 
 # ------------------------------------------------------------------------------
 # Synthetic conversions
@@ -107,17 +105,6 @@ proc write {path text} {
 
 proc with {dc args} {
     dict merge $dc $args
-}
-
-proc capture {args} {
-    rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
-    set ::captured ""
-    set code [catch {uplevel 1 $args} message]
-    rename ::puts {}
-    rename ::real_puts ::puts
-    if {$code} { error $message }
-    return $::captured
 }
 
 proc figures {text} {

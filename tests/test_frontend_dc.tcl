@@ -4,11 +4,11 @@
 
 package require tcltest
 namespace import ::tcltest::*
-configure -tmpdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lewt_tests_[pid]]
-file mkdir [configure -tmpdir]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches post frontend_dc.tcl]
+source [file join $root tests helpers.tcl]
+scratch_folder tests
 set cases [file join $root tests cases frontend]
 
 proc figures {folder} {
@@ -20,16 +20,6 @@ proc figures {folder} {
     return $out
 }
 
-proc capture {args} {
-    rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
-    set ::captured ""
-    set code [catch {uplevel 1 $args} message]
-    rename ::puts {}
-    rename ::real_puts ::puts
-    if {$code} { error $message }
-    return $::captured
-}
 
 # copy of a case with one file changed, in a scratch folder
 proc variant {case file edit} {

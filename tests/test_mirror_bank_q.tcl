@@ -10,10 +10,8 @@ set script [file join $root benches post mirror_bank_q.tcl]
 set cases  [file join $root tests cases mirror_bank_q]
 source $script
 
-# scratch folders live outside the project
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lewt_bank_q_[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder bank_q]
 
 # ------------------------------------------------------------------------------
 # Synthetic runs
@@ -85,17 +83,6 @@ proc charges {rows} {
 
 proc near {value expected {tolerance 0.01}} {
     expr {abs($value - $expected) <= $tolerance}
-}
-
-proc capture {args} {
-    rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
-    set ::captured ""
-    set code [catch {uplevel 1 $args} message]
-    rename ::puts {}
-    rename ::real_puts ::puts
-    if {$code} { error $message }
-    return $::captured
 }
 
 proc run_program {folder} {

@@ -10,10 +10,8 @@ set script [file join $root benches post startup.tcl]
 set cases  [file join $root tests cases startup]
 source $script
 
-# scratch folders live outside the project
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lewt_startup_[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder startup]
 
 proc case {name} {
     file join $::cases $name.txt

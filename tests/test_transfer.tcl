@@ -10,21 +10,8 @@ set script [file join $root benches post transfer.tcl]
 set cases  [file join $root tests cases transfer]
 source $script
 
-# scratch folders live outside the project
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lewt_transfer_[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
-
-proc capture {args} {
-    rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
-    set ::captured ""
-    set code [catch {uplevel 1 $args} message]
-    rename ::puts {}
-    rename ::real_puts ::puts
-    if {$code} { error $message }
-    return $::captured
-}
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder transfer]
 
 proc figures {text} {
     set out {}

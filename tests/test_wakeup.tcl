@@ -9,10 +9,8 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root benches post wakeup.tcl]
 source $script
 
-# scratch folders live outside the project
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lewt_wakeup_[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder wakeup]
 
 # ------------------------------------------------------------------------------
 # Synthetic runs
@@ -73,17 +71,6 @@ proc case {rows {edit {}}} {
 # grid step early.
 proc near_settle {measured expected} {
     expr {$measured <= $expected + 1e-6 && $measured > $expected - 1e6 * $::step - 1e-6}
-}
-
-proc capture {args} {
-    rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
-    set ::captured ""
-    set code [catch {uplevel 1 $args} message]
-    rename ::puts {}
-    rename ::real_puts ::puts
-    if {$code} { error $message }
-    return $::captured
 }
 
 proc run_program {folder} {
