@@ -8,6 +8,8 @@
 LOGIC_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 LOGIC_BUILD  := $(LOGIC_ROOT)/build/logic
 LOGIC_RTL    := $(LOGIC_ROOT)/rtl/lewt_control.sv
+LOGIC_MODEL  := $(LOGIC_ROOT)/model/lewt_channel_model.sv
+LOGIC_PARAMS ?= $(LOGIC_ROOT)/rtl/tb/params
 CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ROUTED       := $(LOGIC_ROOT)/build/flow/results/sky130hd/lewt_control/base/6_final.v
 
@@ -26,10 +28,12 @@ $(LOGIC_ROOT)/build/ctl.vvp: $(LOGIC_RTL)
 # -----------------------------------------------------------------------------
 # Testbenches
 # -----------------------------------------------------------------------------
+# The channel model reads one parameter file per temperature from LOGIC_PARAMS.
 logic-bench:
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/bench.vvp $(LOGIC_RTL) $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
-	vvp -n $(LOGIC_BUILD)/bench.vvp > $(LOGIC_BUILD)/bench.log; status=$$?; cat $(LOGIC_BUILD)/bench.log; \
+	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/bench.vvp $(LOGIC_RTL) $(LOGIC_MODEL) \
+	    $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
+	vvp -n $(LOGIC_BUILD)/bench.vvp +lewt_param_dir=$(LOGIC_PARAMS) > $(LOGIC_BUILD)/bench.log; status=$$?; cat $(LOGIC_BUILD)/bench.log; \
 	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/bench.log
 
 logic-reset:
@@ -46,8 +50,8 @@ logic-gate-bench:
 	    > $(LOGIC_BUILD)/routed.v
 	iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_BUILD)/gate.vvp \
 	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(LOGIC_BUILD)/routed.v \
-	    $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
-	vvp -n $(LOGIC_BUILD)/gate.vvp > $(LOGIC_BUILD)/gate.log; status=$$?; cat $(LOGIC_BUILD)/gate.log; \
+	    $(LOGIC_MODEL) $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
+	vvp -n $(LOGIC_BUILD)/gate.vvp +lewt_param_dir=$(LOGIC_PARAMS) > $(LOGIC_BUILD)/gate.log; status=$$?; cat $(LOGIC_BUILD)/gate.log; \
 	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/gate.log
 
 # -----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 // =============================================================================
-// lewt_control_tb.sv : self-checking testbench with a modulator stand-in
+// lewt_control_tb.sv : self-checking testbench around the channel model
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -17,12 +17,12 @@ module lewt_control_tb;
     logic               rst_n = 1'b0;
     logic               start = 1'b0;
     logic signed [9:0]  offset = '0;
-    logic               modulator_bit = 1'b0;
-    logic               en;
-    logic               rst_int;
-    logic               run;
-    logic signed [13:0] result;
-    logic               ready;
+    wire                modulator_bit;
+    wire                en;
+    wire                rst_int;
+    wire                run;
+    wire signed  [13:0] result;
+    wire                ready;
 
     // The routed netlist has its parameters built in.
 `ifdef GATE_LEVEL
@@ -42,6 +42,16 @@ module lewt_control_tb;
         .ready   (ready)
     );
 
+    lewt_channel_model channel (
+        .VDDA    (1'b1),
+        .VSSA    (1'b0),
+        .clk     (clk),
+        .en      (en),
+        .rst_int (rst_int),
+        .run     (run),
+        .\bit    (modulator_bit)
+    );
+
     always #(PERIOD / 2) clk = ~clk;
 
     int failures = 0;
@@ -52,38 +62,27 @@ module lewt_control_tb;
     endtask
 
     // -------------------------------------------------------------------------
-    // First-order modulator stand-in
+    // Model parameters
     // -------------------------------------------------------------------------
-    // The integrator output is normalised to the reference charge of one
-    // period. A 0 bit integrates -mu, a 1 bit integrates 1 - mu, and the
-    // comparator gives 1 while the output is below zero. The latch is cleared
-    // while run is low, and the bit moves 20 ns after the rising edge.
-    // idle_bit replaces the cleared latch to show that bits outside run are
-    // never counted.
-    real mu = 0.47;
-    real integrator = 0.0;
-    bit  latch = 1'b0;
-    bit  idle_bit = 1'b0;
+    string param_dir;
 
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            integrator = 0.0;
-            latch = 1'b0;
-        end else begin
-            if (rst_int)
-                integrator = 0.0;
-            else if (run)
-                integrator += latch ? (1.0 - mu) : -mu;
-            latch = run ? (integrator < 0.0) : idle_bit;
-        end
-        modulator_bit <= #20 latch;
-    end
+    // The file's temperature is checked so that a misnamed file is noticed.
+    task automatic use_params(input string name, input real temp);
+        channel.load({param_dir, "/", name});
+        if (channel.temp != temp)
+            fail($sformatf("%s holds temp %.2f, expected %.2f", name, channel.temp, temp));
+    endtask
 
     // -------------------------------------------------------------------------
     // Reference count and edge log
     // -------------------------------------------------------------------------
     int  ones_seen = 0;
     int  samples_seen = 0;
+    int  rises_seen = 0;
+    int  falls_seen = 0;
+    int  unknown_seen = 0;
+    int  idle_ones_seen = 0;
+    bit  last_bit = 1'b0;
     int  conversions = 0;
     time start_accepted = 0;
     time en_rise = 0, en_fall = 0;
@@ -93,8 +92,17 @@ module lewt_control_tb;
 
     always @(negedge clk)
         if (rst_n && run) begin
+            if (samples_seen > 0 && modulator_bit !== last_bit) begin
+                if (modulator_bit) rises_seen++;
+                else               falls_seen++;
+            end
+            if ($isunknown(modulator_bit))
+                unknown_seen++;
             samples_seen++;
             ones_seen += modulator_bit;
+            last_bit = modulator_bit;
+        end else if (rst_n && modulator_bit === 1'b1) begin
+            idle_ones_seen++;
         end
 
     always @(posedge en) begin
@@ -102,6 +110,9 @@ module lewt_control_tb;
         conversions++;
         ones_seen = 0;
         samples_seen = 0;
+        rises_seen = 0;
+        falls_seen = 0;
+        unknown_seen = 0;
     end
     always @(negedge en)      en_fall    = $time;
     always @(posedge rst_int) reset_rise = $time;
@@ -125,6 +136,40 @@ module lewt_control_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Count expected from the model's charges
+    // -------------------------------------------------------------------------
+    // Over the N periods of run the charge of every period adds up to C_int
+    // times the final integrator voltage. The first-order loop leaves that
+    // voltage within one step of the comparator threshold, below it by at
+    // most one 0 period and above it by at most one 1 period, so the count
+    // lies in a window one count wide around the charge balance. The balance
+    // takes the transition charges from the transitions seen in the bit.
+    real ideal_count;
+    real balance_count;
+    real window_below;
+    real window_above;
+
+    task automatic predict_count();
+        real seconds;
+        real zero_charge;
+        real one_charge;
+        real step;
+        real threshold;
+
+        seconds     = PERIOD * 1.0e-9;
+        zero_charge = channel.i_temp * seconds - channel.q0_extra;
+        one_charge  = channel.i_vbe * seconds + channel.q1_extra;
+        step        = zero_charge + one_charge;
+        threshold   = (channel.cmp_offset - channel.vg_offset) * (1.0 + channel.gain) / channel.gain;
+
+        ideal_count   = N * zero_charge / step;
+        balance_count = (N * zero_charge - channel.q_run_start - rises_seen * channel.q01
+                         - falls_seen * channel.q10 + channel.c_int * threshold) / step;
+        window_below  = (zero_charge - (channel.q10 < 0.0 ? channel.q10 : 0.0)) / step;
+        window_above  = (one_charge + (channel.q01 > 0.0 ? channel.q01 : 0.0)) / step;
+    endtask
+
+    // -------------------------------------------------------------------------
     // Stimulus helpers
     // -------------------------------------------------------------------------
     task automatic cycles(input int count);
@@ -138,11 +183,12 @@ module lewt_control_tb;
         start = 1'b0;
     endtask
 
-    // Waits for ready, then checks the sequence timing and the result.
-    task automatic finish_conversion(input string label, input int expected_conversions);
-        int  count;
-        real ideal;
+    // Waits for ready, then checks the sequence timing and the result. With
+    // no forced count, the count is compared with the model's charge balance.
+    task automatic finish_conversion(input string label, input int expected_conversions,
+                                     input int forced_count = -1);
         time limit;
+        real deviation;
 
         limit = $time + (WAKE + N + 8) * PERIOD;
         while (!ready && $time < limit) @(posedge clk);
@@ -170,59 +216,103 @@ module lewt_control_tb;
             fail($sformatf("%s: en rose %t after start", label, en_rise - start_accepted));
         if (samples_seen != N)
             fail($sformatf("%s: %0d falling edges inside run, expected %0d", label, samples_seen, N));
+        if (unknown_seen > 0)
+            fail($sformatf("%s: bit unknown at %0d falling edges inside run", label, unknown_seen));
 
-        count = result + offset;
-        ideal = mu * N;
         if (result !== 14'(ones_seen - offset))
             fail($sformatf("%s: result %0d, expected %0d - %0d", label, result, ones_seen, offset));
-        if (count - ideal > 1.0 || ideal - count > 1.0)
-            fail($sformatf("%s: count %0d, mu * N = %.2f", label, count, ideal));
-        $display("%-28s mu = %.4f  offset = %4d  count = %4d  result = %5d  ideal = %8.2f",
-                 label, mu, offset, count, result, ideal);
+
+        if (forced_count >= 0) begin
+            if (ones_seen != forced_count)
+                fail($sformatf("%s: %0d ones with the bit forced, expected %0d", label,
+                               ones_seen, forced_count));
+            $display("%-34s %6.1f %7d %6d %7d %9s %9s %9s", label, channel.temp, offset,
+                     ones_seen, result, "-", "-", "-");
+            return;
+        end
+
+        predict_count();
+        deviation = ones_seen - balance_count;
+        if (deviation < -window_below - 1.0e-3 || deviation > window_above + 1.0e-3)
+            fail($sformatf("%s: count %0d, balance %.3f, outside -%.3f to +%.3f", label,
+                           ones_seen, balance_count, window_below, window_above));
+        $display("%-34s %6.1f %7d %6d %7d %9.2f %9.2f %9.3f", label, channel.temp, offset,
+                 ones_seen, result, ideal_count, balance_count, deviation);
     endtask
 
-    task automatic convert(input string label, input real ratio, input int trim);
+    task automatic convert(input string label, input int trim, input int forced_count = -1);
         int previous;
         previous = conversions;
-        mu = ratio;
         offset = 10'(trim);
         start_accepted = $time;
         pulse_start();
-        finish_conversion(label, previous + 1);
+        finish_conversion(label, previous + 1, forced_count);
         cycles(3);
     endtask
 
     // -------------------------------------------------------------------------
     // Test sequence
     // -------------------------------------------------------------------------
+    string param_files [3] = '{"tt_m40.txt", "tt_27.txt", "tt_85.txt"};
+    real   param_temps [3] = '{-40.0, 27.0, 85.0};
+    int    trims       [5] = '{0, 123, -200, -512, 511};
+
     initial begin : sequence_main
         int previous;
+        int idle_before;
 
         $timeformat(-9, 0, " ns", 0);
+        if (!$value$plusargs("lewt_param_dir=%s", param_dir))
+            $fatal(1, "no +lewt_param_dir=PATH for the model parameter files");
+
         cycles(3);
         rst_n = 1'b1;
         cycles(3);
         if (en || rst_int || run || ready || result !== 0)
             fail("outputs not idle after reset");
 
-        // count against mu and offsets
-        convert("mu 0.36 offset 0",       0.36,     0);
-        convert("mu 0.47 offset 123",     0.47,   123);
-        convert("mu 0.56 offset -200",    0.56,  -200);
-        convert("mu 0.47 offset -512",    0.47,  -512);
-        convert("mu 0.47 offset 511",     0.47,   511);
-        convert("mu 0.999 offset -512",   0.999, -512);
-        convert("mu 0.001 offset 511",    0.001,  511);
-        convert("mu 0.0 offset 0",        0.0,      0);
-        convert("mu 1.0 offset 0",        1.0,      0);
-        convert("mu 0.123457 offset -1",  0.123457, -1);
-        idle_bit = 1'b1;
-        convert("mu 0.47 idle bit 1",     0.47,     0);
-        idle_bit = 1'b0;
+        $display("%-34s %6s %7s %6s %7s %9s %9s %9s", "conversion", "temp", "offset",
+                 "count", "result", "N*mu", "balance", "deviation");
+
+        // model count and offsets
+        foreach (param_files[f]) begin
+            use_params(param_files[f], param_temps[f]);
+            foreach (trims[t])
+                convert($sformatf("%s offset %0d", param_files[f], trims[t]), trims[t]);
+        end
+
+        // full scale with the latch forced
+        use_params("tt_27.txt", 27.0);
+        force channel.latch = 1'b1;
+        convert("bit forced 1 offset -512", -512, N);
+        force channel.latch = 1'b0;
+        convert("bit forced 0 offset 511", 511, 0);
+        release channel.latch;
+
+        // bit high outside run
+        // A released variable keeps its forced value until the model next
+        // writes it, so the latch is forced low before every release.
+        idle_before = idle_ones_seen;
+        force channel.latch = 1'b1;
+        cycles(2);
+        fork
+            begin
+                @(posedge run);
+                force channel.latch = 1'b0;
+                release channel.latch;
+                @(negedge run);
+                force channel.latch = 1'b1;
+            end
+        join_none
+        convert("bit high outside run offset -37", -37);
+        force channel.latch = 1'b0;
+        release channel.latch;
+        if (idle_ones_seen - idle_before < WAKE)
+            fail($sformatf("only %0d ones outside run with the latch forced high",
+                           idle_ones_seen - idle_before));
 
         // start held high past ready
         previous = conversions;
-        mu = 0.5;
         offset = 10'sd7;
         start_accepted = $time;
         start = 1'b1;
@@ -240,7 +330,6 @@ module lewt_control_tb;
 
         // start pulses during wake and run
         previous = conversions;
-        mu = 0.3;
         offset = 10'sd0;
         start_accepted = $time;
         pulse_start();
@@ -269,7 +358,7 @@ module lewt_control_tb;
         cycles(WAKE + N);
         if (en || ready || conversions != previous + 1)
             fail("conversion resumed after reset");
-        convert("after reset in run", 0.62, -33);
+        convert("after reset in run", -33);
 
         // reset during wake
         pulse_start();
@@ -280,7 +369,7 @@ module lewt_control_tb;
         cycles(4);
         if (en || rst_int || run || ready)
             fail("outputs not idle after reset in wake");
-        convert("after reset in wake", 0.41, 45);
+        convert("after reset in wake", 45);
 
         // start already high at reset release
         start = 1'b1;
@@ -292,7 +381,7 @@ module lewt_control_tb;
             fail("start high at reset release began a conversion");
         start = 1'b0;
         cycles(2);
-        convert("after start held in reset", 0.5, 0);
+        convert("after start held in reset", 0);
 
         $display("conversions = %0d", conversions);
         $display("failures = %0d", failures);
@@ -302,7 +391,7 @@ module lewt_control_tb;
     // Watchdog well beyond the sequence above.
     initial begin
         #(40 * (WAKE + N) * PERIOD);
-        $fatal(1, "watchdog expired previous the sequence ended");
+        $fatal(1, "watchdog expired before the sequence ended");
     end
 
 endmodule
