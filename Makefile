@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layout pictures demo crossings test check clean
+.PHONY: all build netlists layout pictures demo crossings datasheet test check clean
 
 all: demo
 
@@ -61,6 +61,17 @@ demo: build
 
 crossings: build
 	signoff/crossings/run.sh
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI, into doc/plots
+# ------------------------------------------------------------------------------
+
+# about 35 minutes on 3 cores; DATASHEET_STEPS picks steps, as in
+# make datasheet DATASHEET_STEPS="frontend transfer"
+DATASHEET_STEPS ?=
+
+datasheet: netlists layout
+	doc/plots/datasheet.sh $(DATASHEET_STEPS)
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurements, then sign-off

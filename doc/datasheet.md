@@ -1,0 +1,338 @@
+# LEWT temperature-to-digital macro, datasheet (draft)
+
+## 1 Description
+
+LEWT converts die temperature into a count for a cold-chain RFID sensor tag
+on SKY130. A substrate pnp pair biased at 1:8 sets a PTAT current I_TEMP, and
+a second pnp with a resistor sets I_VBE = VBE/R2. A first-order current-mode
+delta-sigma loop balances the two currents on a 3.1 pF MIM integrating
+capacitor, so the share of ones in a conversion is
+
+    mu = I_TEMP / (I_TEMP + I_VBE)
+
+which rises nearly in proportion to absolute temperature. The control logic
+wakes the analog channel, holds the integrator in reset for 64 clock cycles,
+runs a conversion of 4096 cycles, counts the ones and subtracts a 10-bit
+signed trim word. The temperature is read as T = 644.6 mu - 302.0 (C), a
+scale fitted to the typical corner at 1.8 V, and the trim word is taken at
+27 C and 1.8 V. One count of a 4096-cycle conversion is about 0.16 C.
+
+Every figure below names its source. "Extracted" means that the bias core
+and the mirror bank are simulated from their capacitance-only extraction and
+lewt_integrator, lewt_comparator and lewt_power from their schematics with
+estimated wire loads. Figures taken from the CI run on a clean clone that
+the README names (section 2, Results) are marked CI. The other
+figures come from the runs of `make datasheet` listed below, each made by the
+command shown and kept in its folder.
+
+| Run | Command or method | Folder |
+|---|---|---|
+| D1 | `signoff sim signoff/lewt.toml frontend_dc --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/datasheet/frontend_dc` | build/datasheet/frontend_dc |
+| D2 | `signoff sim signoff/lewt.toml frontend_dc --corner tt --samples 30 -j 3 --out build/datasheet/frontend_dc_mismatch` | build/datasheet/frontend_dc_mismatch |
+| D3 | the decks of D2, one device group's mismatch at a time, `ngspice -b run.sp` with seeds 1 to 30 | build/datasheet/groups |
+| D4 | `.noise` decks made from the tt deck of D1, `ngspice -b run.sp` | build/datasheet/noise |
+| D5 | `signoff sim signoff/lewt.toml transfer --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/transfer` | build/datasheet/transfer |
+| D6 | `signoff sim signoff/lewt.toml wakeup --corner tt --out build/datasheet/wakeup_tt` | build/datasheet/wakeup_tt |
+
+The tables that the plots draw are written to build/datasheet/tables by
+doc/plots/datasheet.sh.
+
+## 2 Ports
+
+The analog channel lewt_channel has the ports listed below. It runs in the
+VDDA domain and takes its controls from lewt_control through kit standard
+cells.
+
+| Port | Dir | Function |
+|---|---|---|
+| VDDA | supply | analog supply, 1.62 to 1.98 V |
+| VSSA | supply | analog ground |
+| clk | in | 1 MHz conversion clock |
+| en | in | analog power enable, high while awake |
+| rst_int | in | holds the integrator in reset |
+| run | in | conversion window |
+| bit | out | modulator bit |
+
+The conversion-control logic lewt_control has the ports listed below.
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | a rising edge while idle requests one conversion |
+| offset | in | 10 | signed trim word |
+| bit | in | 1 | modulator bit, sampled on the falling clock edge |
+| en | out | 1 | analog power enable |
+| rst_int | out | 1 | holds the integrator in reset for 64 cycles |
+| run | out | 1 | conversion window of N cycles |
+| result | out | 14 | signed count minus offset |
+| ready | out | 1 | result valid until the next accepted start |
+
+## 3 Operating conditions
+
+The macro is specified over the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 1.62 | 1.8 | 1.98 | V |
+| Die temperature | -40 | | 85 | C |
+| Clock frequency | | 1 | | MHz |
+| Conversion length | | 4096 | | cycles |
+| Wake-up window before a conversion | | 64 | | cycles |
+
+The rows and curves are simulated at the corners below. frontend_dc sweeps
+temperature and supply, and transfer sets its own three temperatures, each
+with the corner's process, resistor and capacitor models.
+
+| Corner | Process | VDDA (V) | Temperature (C) | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical | typical |
+| ss_cold | ss | 1.62 | -40 | high | high |
+| ff_hot | ff | 1.98 | 85 | low | low |
+
+## 4 Electrical characteristics
+
+The characteristics below hold over the operating conditions unless a
+condition is given. A worst value names the corner where it occurs.
+
+| Parameter | Conditions | Value | Limit | Source | Run |
+|---|---|---|---|---|---|
+| Ratio mu | tt, 1.8 V, at -40, 27 and 85 C | 0.406, 0.511, 0.600 | | extracted | D1 |
+| Ratio slope | tt, 1.8 V, -40 to 85 C | 1.55e-3 per K | | extracted | D1 |
+| Inaccuracy after one-point trim | -40 to 85 C, 1.62 to 1.98 V | 0.77 C (ff_hot) | 3.0 C | extracted | D1 |
+| Inaccuracy after one-point trim | 0 to 70 C, 1.62 to 1.98 V | 0.36 C (ss_cold) | 1.5 C (stretch) | extracted | D1 |
+| Mismatch sigma after trim | tt, -40 C, 30 samples | 0.63 C | 0.7 C | extracted | D2 |
+| Mismatch sigma after trim | tt, 85 C, 30 samples | 0.50 C | 0.7 C | extracted | D2 |
+| Mismatch sigma before trim | tt, 27 C, 30 samples | 3.14 C | reported | extracted | D2 |
+| Transfer departure after trim | -40 and 85 C against 27 C | 0.062 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
+| Count error, 128 cycles | tt at -40, 27 and 85 C | -0.38 count | ±2 count | extracted | CI |
+| Count error, 128 cycles | each corner at its own temperature | 1.06 count (ss_cold) | ±2 count | extracted | CI |
+| Count error, 128 cycles | 27 C at every corner | 0.66 count (ss_cold) | ±2 count | extracted | CI |
+| Count error, 128 cycles | tt, 27 C, started 20 mV off the threshold | 0.62 count | ±2 count | extracted | CI |
+| Active supply current | tt, 1.8 V, 27 C, converting | 15.8 uA | 25 uA | extracted | CI |
+| Power-down supply current | -40 to 85 C, clock running | 0.075 uA (ff_hot, 85 C) | 0.5 uA | extracted | CI |
+| Wake-up to 1 % of the final ratio | tt | 45.4 us | 50 us | extracted | D6 |
+| Wake-up to 1 % of the final ratio | every corner | 45.4 us (tt) | 50 us | extracted | CI |
+| Bias error after 10 us and 1 ms supply ramps | every corner | 0.003 % (ss_cold) | 1 % | extracted | CI |
+| Integrator phase margin | extracted bank as load | 69.3 deg (ff_hot) | 55 deg | extracted | CI |
+| Bias loop phase margin | both loops of the bias core | 50.9 deg (ff_hot) | 45 deg | extracted | CI |
+| Charge per steering transition | mirror bank alone | 1.90 fC (ff_hot) | 2 fC (project row) | extracted bank | CI |
+| Temperature noise, one 4096-cycle conversion | tt, 27 C, estimate | 0.077 C rms | | extracted, .noise | D4 |
+| 4096-cycle model inaccuracy | -40 to 85 C | not yet run (section 7) | 2 C (stretch) | model | |
+
+## 5 Curves
+
+### 5.1 Ratio against temperature
+
+The ratio of the built front end is plotted at 1.8 V for the three corners,
+with the values of the LEWT architecture (section 1) as points. The built
+ratio lies about 0.04 to 0.05 above those values (0.406, 0.511 and 0.600
+against 0.36, 0.47 and 0.56 at -40, 27 and 85 C), and its slope of
+1.55e-3 per K is close to the planned 1.54e-3 per K. The reading's scale
+(644.6 and -302.0) was fitted to the built ratio at tt, so the offset does
+not enter the reading. The lower panel shows that ss_cold and ff_hot stay
+within 0.0004 of tt over the whole range.
+
+![Ratio mu against temperature](plots/mu.png)
+
+Source: extracted bias core and mirror bank, schematic lewt_power, run D1.
+
+### 5.2 Error after one-point trim
+
+Each corner is trimmed at 27 C and 1.8 V with its own 4096-cycle trim word
+(1, 1 and 2 counts at tt, ss_cold and ff_hot), and the word is then held for
+the 1.62 V and 1.98 V sweeps. The largest error is -0.77 C at ff_hot, 1.62 V
+and -40 C. The bow of the curves has the shape of the VBE curvature that the
+LEWT architecture (section 4) budgets at about 0.7 C, and supply moves each
+curve by less than 0.15 C.
+
+![Trimmed error against temperature](plots/trimmed_error.png)
+
+Source: extracted bias core and mirror bank, schematic lewt_power, run D1.
+
+### 5.3 Transfer error
+
+The modulator converts a ratio that differs slightly from the DC ratio,
+because switch charge injection, the swing of vg and comparator kickback add
+charge at each bit transition. The transfer bench measures that difference
+(delta_mu) at -40, 27 and 85 C. After the trim at 27 C only its change with
+temperature remains, plotted in C as (delta_mu(T) - delta_mu(27)) divided by
+the DC slope of the same run. The three points of each corner are joined by
+straight lines, which do not stand for measured values in between.
+
+![Transfer departure](plots/transfer.png)
+
+Source: extracted bias core and mirror bank, other cells schematic, run D5.
+The departures are listed below.
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | +0.015 C | -0.048 C |
+| ss_cold | +0.062 C | -0.061 C |
+| ff_hot | +0.019 C | -0.043 C |
+
+### 5.4 Wake-up
+
+The wake-up bench enables the macro at 5 us and steers I_TEMP into the
+virtual ground and I_VBE from vcm at the same time, so both currents are seen
+from the enable edge on. The upper panel shows the two currents and the lower
+one the ratio against its final value (mean of the last 10 us) with the 1 %
+band. The ratio stays inside the band from 45.4 us on, against the 50 us
+limit. I_VBE overshoots to about 3 uA while the VBE loop raises vbv from
+VSSA, where power-down holds it.
+
+![Wake-up at tt](plots/wakeup.png)
+
+Source: extracted bias core and mirror bank, other cells schematic, run D6.
+
+### 5.5 Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise of a conversion is an estimate. A `.noise` analysis
+of the tt front end gives the current noise into the virtual ground with the
+bit held low (I_TEMP) and high (I_VBE). Each density is integrated over one
+4096-cycle conversion (4.096 ms, sinc-squared weighting, 0.1 Hz to 1 MHz),
+I_TEMP's noise counts in the (1 - mu) of the periods whose bit is 0 and
+I_VBE's in the others, and the two are taken as uncorrelated. Each share is
+weighted as white noise, which bounds the flicker part from above. The
+estimate is 0.077 C rms for one conversion at 27 C. Nearly all of it is
+flicker noise below 1 kHz, so the figure depends on the lowest frequency
+taken, and starting at 1 Hz gives 0.064 C. Noise of the integrator amplifier
+and of the comparator is not included.
+
+![Front-end current noise](plots/noise.png)
+
+Source: `.noise` of the extracted bias core and mirror bank with schematic
+lewt_power at tt, 27 C, 1.8 V, run D4.
+
+## 6 Mismatch
+
+The mismatch runs use the kit's fixed-seed mismatch models at tt with 30
+samples, as the mismatch rows of the sign-off configuration do. Each sample
+is trimmed at 27 C and 1.8 V with its own trim word. The sample curves are
+plotted below with the curve without mismatch.
+
+![Trimmed error of the mismatch samples](plots/mismatch.png)
+
+Source: extracted bias core and mirror bank, schematic lewt_power, run D2.
+
+### 6.1 Contributions
+
+The split below was obtained by keeping the mismatch of one device group at a
+time (run D3). The decks and cells of the 30 samples of D2 were copied, the
+sweeps cut to 1.8 V, and every instance outside the group was given
+mult=1e12. In the kit's models (models_fet.spice, models_bjt.spice and the
+res_high_po and cap_mim models) the subcircuit parameter mult appears only
+under the square root that divides each mismatch term, so such an instance
+keeps its device and loses its mismatch. This was checked on single devices
+before the runs (nfet_01v8 W=4 L=20, pnp_05v5_W3p40L3p40 and
+res_high_po_1p41 L=155.1). With mult=1e12 each device's current matched the
+run without mismatch to within 1e-8 of its value, the same devices with
+mult=1 moved by 1e-4 to 4e-3, and in a deck of two nfet_01v8 the second
+device's mismatch did not change when the first one's mult did. Every
+instance draws its random numbers in the same order whatever its mult, so
+each group run sees exactly the mismatch of the sample of the same seed. The
+decks with every device's mismatch repeat the sign-off samples exactly,
+which the script checks on seed 1.
+
+The table uses an exact trim, in which the reading at 27 C and 1.8 V is set
+to 27 C, in place of the integer trim word. The rounding of the word alone
+spreads the trimmed error uniformly over one count (0.045 C sigma) and would
+enter every group again. With the exact trim the moves of the groups add up
+to the move of all devices together within 0.021 C at -40 C and 0.014 C at
+85 C in every seed. The root sum of squares still falls below the sigma of
+all devices, because over 30 draws the groups' errors are correlated by
+chance. A sigma from 30 samples carries a standard error of about 13 %.
+
+The sigma of each group's trimmed error is listed below. Each group row is 30
+runs with seeds 1 to 30 (run D3), and the rows of all devices are the 30
+samples of run D2.
+
+| Group | Instances | Sigma at -40 C | Sigma at 85 C |
+|---|---|---|---|
+| pnp Q1 and Q8 | 9 | 0.193 C | 0.128 C |
+| pnp Q2 (VBE branch) | 1 | 0.011 C | 0.016 C |
+| R1 and R2, with dummies | 43 | 0.003 C | 0.008 C |
+| core mirror M1 to M4, cascodes and dummies | 18 | 0.346 C | 0.295 C |
+| bank copies MT and MV, cascodes and dummies | 12 | 0.142 C | 0.140 C |
+| NMOS return NR1 and NR2, with dummies | 6 | 0.050 C | 0.083 C |
+| loop amplifier input pairs and loads | 28 | 0.372 C | 0.238 C |
+| everything else | 93 | 0.002 C | 0.001 C |
+| root sum of squares of the groups | | 0.564 C | 0.432 C |
+| all devices, exact trim | | 0.635 C | 0.491 C |
+| all devices, 4096-cycle trim word (the signed-off figure) | | 0.626 C | 0.505 C |
+
+The loop amplifiers and the core mirror give most of the spread. At -40 C
+the core mirror's 0.35 C is well above the 0.13 C that the error budget of
+the LEWT architecture (section 4) allocates to it, and the loop amplifiers'
+0.37 C is above their 0.29 C. The pnp pair (0.19 C), the bank copies with the
+NMOS return (0.15 C together) and the resistors stay within their
+allocations.
+
+### 6.2 Device groups
+
+The drawn cells come from extraction, so their instances are numbered by
+Magic (X0, X1, ...) and do not carry the schematic's names. Each group is
+found from the device model, its W and L and the nets on its terminals,
+which keep the schematic's labels. The rules are listed below. An instance
+that matches no rule falls in "everything else", and the script fails when
+a group's instance count differs from the drawn cells'.
+
+| Group | Cell | Rule |
+|---|---|---|
+| pnp Q1 and Q8 | lewt_bias_core | pnp_05v5_W3p40L3p40 with its emitter on a (Q1) or c (Q8a to Q8h) |
+| pnp Q2 | lewt_bias_core | pnp_05v5_W3p40L3p40 with its emitter on d |
+| R1 and R2 | lewt_bias_core | every res_high_po_1p41 segment of L = 155.1 um, with the two dummies |
+| core mirror | lewt_bias_core | pfet_01v8 W=4 L=16 with its gate on vbp or vbv and a channel end on s1 to s4, W=4 L=1 cascodes with their gate on vcp and a channel end on s1 to s4, W=4 L=16 dummies |
+| bank copies | lewt_mirror_bank | pfet_01v8 W=4 L=16 with its gate on vbp or vbv and a channel end on st or sv, W=4 L=1 cascodes on st or sv, W=4 dummies |
+| NMOS return | lewt_mirror_bank | nfet_01v8 W=2 L=20 with its gate on hv, and the W=2 L=20 dummies |
+| loop amplifiers | lewt_bias_core | every nfet_01v8_lvt and pfet_01v8_lvt (input pairs, PMOS loads and mirrors), nfet_01v8 W=4 L=20 on nm1, W=4 L=1 on vnc and W=2 L=10 on nm2 (output mirrors and their cascodes) |
+| everything else | all three | tails, bias generators, vcm generator, MOS and MIM capacitors, RZ2, steering switches and their gates, lewt_power |
+
+Note that pnp Q2 is kept apart from Q1 and Q8, because it sets I_VBE and does
+not belong to the PTAT pair. The loop amplifiers' tail sources are in
+"everything else", because their mismatch moves only the common mode.
+
+## 7 Model
+
+The 4096-cycle error of the real-number model will be plotted here from the
+model bench at each corner and supply (doc/plots/model_error.png, made by
+`make datasheet DATASHEET_STEPS=model` once the bench is built).
+
+## 8 Layout
+
+The drawn cells are shown below, as `make pictures` draws them from
+build/layout. The bias core measures 296 by 338 um with 2.6 pF of extracted
+wiring, and the mirror bank 138 by 48 um with 0.57 pF (CI). Q1 sits at the
+centre of the 3 by 3 pnp array, M1 to M4 form one common-centroid row with
+dummies at both ends, and R1's three segments are spread over the one array
+of 43 segments so that their centroid is its centre.
+
+![Bias core layout](lewt_bias_core_layout.png)
+
+![Mirror bank layout](lewt_mirror_bank_layout.png)
+
+## 9 What was not simulated
+
+The items below are not covered by any simulation behind this datasheet.
+
+- Noise. The 0.077 C rms of section 5.5 is an estimate from a `.noise`
+  analysis of the front end at tt and 27 C alone. The integrator amplifier,
+  the comparator and the clocked switching are not in it.
+- The undrawn blocks. lewt_integrator, lewt_comparator and lewt_power are
+  schematics with estimated wire loads. The drawn cells are extracted with
+  capacitance only, without wire resistance.
+- 4096-cycle conversions on transistors. The transistor benches convert 128
+  cycles, and 4096-cycle conversions run on the real-number model only.
+- The transfer error between the three simulated temperatures.
+- Mismatch away from tt. The mismatch samples run at tt alone, their sigma
+  is taken at 1.8 V, and they hold the front end only (bias core, mirror
+  bank and lewt_power). The integrator's and the comparator's mismatch enter
+  no figure here.
+- Gradients and package stress. The common-centroid arrangement of Q1 and
+  Q8, the core mirror, the bank copies and R1 and R2 is shown by the layout,
+  but a mismatch run does not model a gradient across the die.
+- The trim itself. The trim word is computed from the simulated ratio at
+  27 C and 1.8 V, and no error of the trim temperature is included.
+- The routed logic together with the analog channel. The channel benches run
+  the RTL of lewt_control through d_cosim.
