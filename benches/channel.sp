@@ -88,7 +88,7 @@ egnd_c    vgx_c    0        vcm_c 0 1
 
 .save i(vdda) v(vdig) v(clk) v(run) v(bit) v(en) v(ready)
 +     v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
-+     i(vsense_c)
++     i(vsense_c) v(xdut.out) v(xdut.vg) v(xdut.vcm)
 
 .control
 set num_threads=1
@@ -121,6 +121,7 @@ echo "half $&half" >> channel_dc.txt
 echo "run_start $&t_run" >> channel_dc.txt
 echo "charge_start $&start_at" >> channel_dc.txt
 wrdata channel_wave.txt v(clk) v(run) v(bit)
+wrdata channel_int.txt v(clk) v(run) v(bit) v(xdut.out) v(xdut.vg) v(xdut.vcm)
 .endc
 
 .end

@@ -33,13 +33,15 @@ module lewt_channel_model (
     real c_int;           // F
     real gain;            // integrator amplifier DC gain
     real vg_offset;       // vg - vcm with the integrator in reset, V
+    real r_track;         // vg - vcm per ampere into vg while integrating, V/A
     real cmp_offset;      // comparator input offset, V
     real t_bit;           // rising clk edge to bit, s
+    real start_bit;       // decision on the reset state as run rises
 
     string param_file = "";
     bit    loaded = 1'b0;
 
-    localparam int KEYS = 14;
+    localparam int KEYS = 16;
 
     function automatic string key_name(input int k);
         case (k)
@@ -56,7 +58,9 @@ module lewt_channel_model (
             10: return "gain";
             11: return "vg_offset";
             12: return "cmp_offset";
-            default: return "t_bit";
+            13: return "t_bit";
+            14: return "r_track";
+            default: return "start_bit";
         endcase
     endfunction
 
@@ -69,7 +73,7 @@ module lewt_channel_model (
         return 1'b1;
     endfunction
 
-    // Reads "name value" lines; # starts a comment. A missing, repeated or
+    // Reads "name value" lines and whole-line # comments. A missing, repeated or
     // unknown name, or a value that does not read as a number, stops the run.
     task automatic load(input string path);
         int    fd;
@@ -104,6 +108,8 @@ module lewt_channel_model (
                 "vg_offset":   begin vg_offset   = value; seen[11]++; end
                 "cmp_offset":  begin cmp_offset  = value; seen[12]++; end
                 "t_bit":       begin t_bit       = value; seen[13]++; end
+                "r_track":     begin r_track     = value; seen[14]++; end
+                "start_bit":   begin start_bit   = value; seen[15]++; end
                 default: $fatal(1, "lewt_channel_model: %s: unknown name %s", path, name);
             endcase
         end
@@ -114,6 +120,8 @@ module lewt_channel_model (
                 $fatal(1, "lewt_channel_model: %s: %s given %0d times", path, key_name(k), seen[k]);
         if (i_temp <= 0.0 || i_vbe <= 0.0 || c_int <= 0.0 || gain <= 0.0 || t_bit < 0.0)
             $fatal(1, "lewt_channel_model: %s: currents, C_int, gain and delay must be positive", path);
+        if (start_bit != 0.0 && start_bit != 1.0)
+            $fatal(1, "lewt_channel_model: %s: start_bit must be 0 or 1", path);
 
         param_file = path;
         loaded = 1'b1;
@@ -143,9 +151,19 @@ module lewt_channel_model (
 
     wire powered = (VDDA === 1'b1) && (VSSA === 1'b0);
 
-    // integrator output against the comparator threshold, V
+    // current into vg over the period just ended, A
+    function automatic real vg_current();
+        if (!steered) return 0.0;
+        return bit_steering ? -i_vbe : i_temp;
+    endfunction
+
+    // integrator output against the comparator threshold, V. The amplifier
+    // needs an input error to carry the current, so vg sits off vcm by
+    // r_track times the current.
     function automatic real out_minus_vcm();
-        return v_int * gain / (1.0 + gain) + vg_offset;
+        real vg_minus_vcm;
+        vg_minus_vcm = vg_offset + r_track * vg_current();
+        return v_int * gain / (1.0 + gain) + vg_minus_vcm;
     endfunction
 
     // charge that the period just ended delivered to C_int, C
@@ -187,16 +205,31 @@ module lewt_channel_model (
         else if (steered)
             v_int += period_charge() / c_int;
 
-        // bit is 1 when the output is below the threshold
-        if (powered && en && run)
-            latch = out_minus_vcm() < cmp_offset;
+        if (powered && en && run) decide(out_minus_vcm() < cmp_offset);
     end
+
+    // The comparator clock is clk gated by run, so it also rises when run
+    // rises during the high phase, and decides on the integrator as it
+    // leaves reset. That state sits within a fraction of a millivolt of the
+    // threshold, so its outcome is a parameter.
+    always @(posedge run)
+        if (clk && powered && en) decide(start_bit == 1.0);
+
+    // The SR latch takes a decision on the delayed clock, and only while
+    // run is high.
+    task automatic decide(input logic decision);
+        fork
+            begin
+                #(t_bit * 1e9);
+                if (run && en) latch = decision;
+            end
+        join_none
+    endtask
 
     // SR latch held cleared while run is low
     always @(negedge run or negedge en) latch = 1'b0;
 
     always @(latch or powered)
-        if (!powered) \bit = 1'bx;
-        else          \bit <= #(t_bit * 1e9) latch;
+        \bit = powered ? latch : 1'bx;
 
 endmodule

@@ -13,7 +13,7 @@ LOGIC_PARAMS ?= $(LOGIC_ROOT)/rtl/tb/params
 CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ROUTED       := $(LOGIC_ROOT)/build/flow/results/sky130hd/lewt_control/base/6_final.v
 
-.PHONY: logic-cosim logic-bench logic-reset logic-flow logic-flow-test logic-gate-bench
+.PHONY: logic-cosim logic-bench logic-reset logic-flow logic-flow-test logic-gate-bench model-params
 
 # -----------------------------------------------------------------------------
 # d_cosim build
@@ -53,6 +53,18 @@ logic-gate-bench:
 	    $(LOGIC_MODEL) $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
 	vvp -n $(LOGIC_BUILD)/gate.vvp +lewt_param_dir=$(LOGIC_PARAMS) > $(LOGIC_BUILD)/gate.log; status=$$?; cat $(LOGIC_BUILD)/gate.log; \
 	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/gate.log
+
+# The bench's parameter files are copied from a model bench run at tt, 1.8 V,
+# as make datasheet DATASHEET_STEPS=model leaves it.
+MODEL_RUN ?= build/datasheet/model_tt/spec/model/tt_temp_27
+
+model-params:
+	@for pair in m40:-40 27:27 85:85; do \
+	    name=$${pair%%:*}; temp=$${pair#*:}; source=$(MODEL_RUN)/params_1.8_$$temp.txt; \
+	    test -s $(LOGIC_ROOT)/$$source || { echo "no $$source"; exit 1; }; \
+	    { echo "# copied by make model-params from $$source"; cat $(LOGIC_ROOT)/$$source; } \
+	        > $(LOGIC_PARAMS)/tt_$$name.txt; \
+	done
 
 # -----------------------------------------------------------------------------
 # Flow

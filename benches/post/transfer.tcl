@@ -187,6 +187,12 @@ proc transfer::at_temp {folder temp} {
     dict set result mu_steady $mu_steady
     dict set result mu_conv $mu_conv
     dict set result delta [expr {$mu_conv - $mu_dc}]
+
+    # the copy's own values, for the model's parameters
+    dict set result i_temp $itemp
+    dict set result i_vbe $ivbe
+    dict set result c_int $c_int
+    dict set result period $period
     return $result
 }
 

@@ -143,7 +143,9 @@ module lewt_control_tb;
     // voltage within one step of the comparator threshold, below it by at
     // most one 0 period and above it by at most one 1 period, so the count
     // lies in a window one count wide around the charge balance. The balance
-    // takes the transition charges from the transitions seen in the bit.
+    // takes the transition charges from the transitions seen in the bit. The
+    // threshold also moves with the amplifier's tracking error, which follows
+    // the last period's current, so the window grows by that much each side.
     real ideal_count;
     real balance_count;
     real window_below;
@@ -155,6 +157,7 @@ module lewt_control_tb;
         real one_charge;
         real step;
         real threshold;
+        real tracking;
 
         seconds     = PERIOD * 1.0e-9;
         zero_charge = channel.i_temp * seconds - channel.q0_extra;
@@ -167,6 +170,11 @@ module lewt_control_tb;
                          - falls_seen * channel.q10 + channel.c_int * threshold) / step;
         window_below  = (zero_charge - (channel.q10 < 0.0 ? channel.q10 : 0.0)) / step;
         window_above  = (one_charge + (channel.q01 > 0.0 ? channel.q01 : 0.0)) / step;
+        tracking      = (channel.r_track < 0.0 ? -channel.r_track : channel.r_track)
+                        * (channel.i_temp > channel.i_vbe ? channel.i_temp : channel.i_vbe)
+                        * (1.0 + channel.gain) / channel.gain * channel.c_int / step;
+        window_below += tracking;
+        window_above += tracking;
     endtask
 
     // -------------------------------------------------------------------------
