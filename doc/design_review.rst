@@ -103,7 +103,10 @@ S2, and a third reading, before the core was drawn, added R9 to R12. The table b
        first measurement missed at ff_hot (0.65 C), so the comparator's SR
        latch now changes on a delayed clock, which makes the two transition
        charges cancel (design notes, section 5).
-     - transfer bench and row at every corner in signoff/lewt.toml.
+     - transfer bench and row at every corner in signoff/lewt.toml, and the
+       model bench with the rows model_balance (±0.05 count against the
+       transistors' balance) and model_inaccuracy (3.0 C over 4096-cycle model
+       conversions), met at every corner (design notes, section 8).
    * - R10
      - The channel deck read I_TEMP and I_VBE through device probes inside
        the bank. An extracted bank renumbers its devices, so every channel

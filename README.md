@@ -80,10 +80,12 @@ their capacitance-only extraction and the other cells from their schematics.
 | bias core alone, loop phase margin (project row) | 45 deg | 50.9 deg (ff_hot) | extracted core |
 | mirror bank alone, charge per steering transition (project row) | 2 fC | 1.90 fC (ff_hot) | extracted bank |
 | DRC errors and LVS of the drawn cells | 0, match | 0, match | layout |
-| logic bench failures | 0 | 0 | RTL |
+| logic bench failures, RTL around the model | 0 | 0 | RTL and model |
 | logic setup and hold slack | 0 ns | 300.0 ns and 0.24 ns | routed sky130hd |
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
-| model agreement and model inaccuracy | ±2 counts, 2 C | not built | |
+| model minus transistor count, 128 cycles at 27 C | ±2 | 0 | model and extracted |
+| model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.006 (tt) | model and extracted |
+| 4096-cycle model inaccuracy after trim (stretch 2 C, project row 3 C) | 2 C | 0.60 C (tt, ff_hot) | model |
 
 The crossing cases kept in signoff/lewt_crossing.toml are met on the
 schematics of the undrawn cells. Their rows stay open in signoff/pending,
@@ -104,8 +106,20 @@ their centroid is the array's centre. NR1 and NR2 and both loop amplifier input 
 
 ![mirror bank layout](doc/lewt_mirror_bank_layout.png)
 
-Open items, including the real-number model and the datasheet, are listed in
-signoff/pending.
+`signoff run` also applies four planted faults, each a patch in tests/faults
+that starts by saying it is a deliberate test bug, to a copy of the project
+and requires the row below to fail.
+
+| Fault | Patch to | Row that must fail |
+|---|---|---|
+| miller_cap_digit, the Miller capacitor with a dropped digit | xschem/lewt_integrator.sch | integrator_pm |
+| bank_mid_node, a mistyped strap of the bank's mid nodes | layout/lewt_mirror_bank.tcl | LVS of lewt_mirror_bank |
+| offset_zero_extend, the trim word zero-extended | rtl/lewt_control.sv | logic_bench |
+| latch_clear_ungated, the SR latch's clear gated by clk, not clkr | xschem/lewt_comparator.sch | model_inaccuracy |
+
+The datasheet, doc/datasheet.md, gives the curves behind these rows, the
+mismatch contribution of each device group, the model and what was not
+simulated. Open items are listed in signoff/pending.
 
 ## 3 Ports
 
@@ -141,7 +155,7 @@ below.
 ## 4 Use
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim,
-xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, gnuplot (for `make datasheet` only), OpenROAD with
 OpenROAD-flow-scripts in FLOW_HOME, and the sky130A PDK in PDK_ROOT. On a fresh machine the two
 commands below do all the set-up they need.
 
@@ -157,6 +171,13 @@ their Magic scripts, and `make pictures` redraws the layout pictures in doc/.
 against supply, sf and fs over temperature, passives against transistors) and
 rewrites doc/crossings.md. It takes about 20 minutes on 8 cores and is not
 part of `make check`.
+`make datasheet` reruns the datasheet's curves (front end at the three
+corners, mismatch samples and one device group at a time, noise estimate,
+transfer, wake-up and the model bench) into build/datasheet and redraws the
+PNG plots in doc/plots with gnuplot (gnuplot-nox). It takes about 80 minutes on 3
+cores and is not part of `make check`. `make -f rtl/logic.mk model-params`
+copies the model parameters at tt from that run into rtl/tb/params, which the
+logic testbench reads.
 `make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
@@ -168,9 +189,10 @@ signoff/pending.
 | xschem | leaf cell schematics |
 | layout | Magic scripts of the drawn cells |
 | netlist | lewt_channel top netlist |
-| rtl | lewt_control and its testbenches |
+| rtl | lewt_control, its testbenches and the model parameters they read |
+| model | real-number model of lewt_channel and its conversion testbench |
 | flow | OpenROAD flow configuration for lewt_control |
 | benches | ngspice benches and their measurement scripts (post) |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | tests of the measurement scripts, with their cases and planted faults |
-| doc | design review log, design notes, crossing table, layout pictures |
+| doc | datasheet with its plots and their scripts, design review log, design notes, crossing table, layout pictures |

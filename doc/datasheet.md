@@ -1,4 +1,4 @@
-# LEWT temperature-to-digital macro, datasheet (draft)
+# LEWT temperature-to-digital macro, datasheet
 
 ## 1 Description
 
@@ -33,6 +33,7 @@ command shown and kept in its folder.
 | D4 | `.noise` decks made from the tt deck of D1, `ngspice -b run.sp` | build/datasheet/noise |
 | D5 | `signoff sim signoff/lewt.toml transfer --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/transfer` | build/datasheet/transfer |
 | D6 | `signoff sim signoff/lewt.toml wakeup --corner tt --out build/datasheet/wakeup_tt` | build/datasheet/wakeup_tt |
+| D7 | `signoff sim signoff/lewt.toml model --corner C --out build/datasheet/model_C`, C = tt, ss_cold, ff_hot | build/datasheet/model_C |
 
 The tables that the plots draw are written to build/datasheet/tables by
 doc/plots/datasheet.sh.
@@ -118,7 +119,10 @@ condition is given. A worst value names the corner where it occurs.
 | Bias loop phase margin | both loops of the bias core | 50.9 deg (ff_hot) | 45 deg | extracted | CI |
 | Charge per steering transition | mirror bank alone | 1.90 fC (ff_hot) | 2 fC (project row) | extracted bank | CI |
 | Temperature noise, one 4096-cycle conversion | tt, 27 C, estimate | 0.077 C rms | | extracted, .noise | D4 |
-| 4096-cycle model inaccuracy | -40 to 85 C | not yet run (section 7) | 2 C (stretch) | model | |
+| Model minus transistor count, 128 cycles | 27 C, every corner | 0 count | ±2 count | model and extracted | D7 |
+| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.006 count (tt) | ±0.05 count (project row) | model and extracted | D7 |
+| 4096-cycle model inaccuracy after trim | -40 to 85 C, 1.62 to 1.98 V | 0.60 C (tt and ff_hot) | 2 C (stretch), 3.0 C | model | D7 |
+| Logic testbench failures | RTL around the model, 25 conversions | 0 | 0 | RTL and model | CI |
 
 ## 5 Curves
 
@@ -295,9 +299,55 @@ not belong to the PTAT pair. The loop amplifiers' tail sources are in
 
 ## 7 Model
 
-The 4096-cycle error of the real-number model will be plotted here from the
-model bench at each corner and supply (doc/plots/model_error.png, made by
-`make datasheet DATASHEET_STEPS=model` once the bench is built).
+model/lewt_channel_model.sv is a real-number SystemVerilog model of
+lewt_channel with the same ports. Once a clock period, at the rising edge, it
+adds to C_int the charge that the period delivered: -I_TEMP T + q0_extra for
+a 0 and I_VBE T + q1_extra for a 1, plus q01 or q10 when the bit differs from
+the previous period's and q_run_start in the first period after reset. The
+comparator then decides on out - vcm, which is v_int A/(1 + A) plus vg - vcm,
+where vg sits off vcm by vg_offset plus r_track times the current of the
+period just ended. The SR latch takes the decision t_bit later while run is
+high and is cleared while run is low. The comparator also decides as run
+rises, on the reset state, and that outcome is the parameter start_bit.
+
+The model bench takes every parameter at the corner it is given from
+transistor runs of the extracted core and bank and the schematic blocks.
+The parameters and their runs are listed below.
+
+| Parameter | Run |
+|---|---|
+| i_temp, i_vbe | front-end sweep -40 to 85 C at 1.62, 1.8 and 1.98 V |
+| q0_extra, q1_extra, q01, q10, c_int | transfer bench at -40, 27 and 85 C at the corner's supply, quadratic in temperature |
+| q_run_start, start_bit, vg_offset, gain, r_track, t_bit | 128-cycle channel conversion at 27 C, 2 ns time step |
+| cmp_offset | 0, no systematic comparator offset resolved from the channel run's decisions |
+
+At tt and 27 C the model's transition charges are -81.8 and +81.6 fC and its
+steady charges lie within 0.2 fC of I T. The figures of the model bench are
+listed below (run D7).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transistor count, 128 cycles at 27 C | 66 | 66 | 66 |
+| model count from the same start | 66 | 66 | 66 |
+| transistor balance (count) | +0.022 | +0.010 | +0.027 |
+| model balance (count) | +0.029 | +0.012 | +0.026 |
+| bit delay t_bit | 74 ns | 105 ns | 56 ns |
+| tracking r_track | 26.2 kOhm | 29.7 kOhm | 22.6 kOhm |
+| amplifier gain | 4850 | 4774 | 4443 |
+| 4096-cycle inaccuracy after trim | 0.60 C | 0.49 C | 0.60 C |
+
+The balance is the ones of periods 2 to 128 less 127 times the DC ratio,
+less the charge left on C_int in units of one full step, with each end of
+the window moved on to the moment the steering switches. The 4096-cycle
+conversions run every 5 C from -40 to 85 C at 1.62, 1.8 and 1.98 V, with one
+trim word taken at 27 C and 1.8 V of the same corner. Their error is plotted
+below. The largest errors lie at -40 C and 1.62 V at tt and ff_hot and at
+85 C at ss_cold.
+
+![4096-cycle model error](plots/model_error.png)
+
+Source: real-number model with parameters from the extracted front end and
+the schematic blocks, run D7.
 
 ## 8 Layout
 
@@ -323,7 +373,10 @@ The items below are not covered by any simulation behind this datasheet.
   schematics with estimated wire loads. The drawn cells are extracted with
   capacitance only, without wire resistance.
 - 4096-cycle conversions on transistors. The transistor benches convert 128
-  cycles, and 4096-cycle conversions run on the real-number model only.
+  cycles, and 4096-cycle conversions run on the real-number model only. The
+  model's transfer charges are taken at the corner's own supply and carried
+  to the other two supplies unchanged, and its start, gain and tracking
+  terms are taken at 27 C and carried to every temperature.
 - The transfer error between the three simulated temperatures.
 - Mismatch away from tt. The mismatch samples run at tt alone, their sigma
   is taken at 1.8 V, and they hold the front end only (bias core, mirror

@@ -250,3 +250,66 @@ of 0.63 C at -40 C and 0.50 C at 85 C, and `bias_ac` at ff_hot a loop margin of
 50.9 deg. Both are met with less margin than the side-by-side pair had. The clean-clone run of `.ci/run` gives the same figures. The
 30 samples use the same seeds in every run, but a changed device count
 reorders the draws, so part of the change may be sampling.
+
+## 8 Real-number model
+
+### 8.1 The balance kept part of one transition
+
+The model bench (`signoff sim signoff/lewt.toml model`) compares the model's
+residue-corrected balance of a 128-cycle conversion with the transistors'. Its
+first runs missed by -0.076 count at tt and -0.066 count at ff_hot against
+±0.05. v_int is read 5 ns before each clock edge, while the steering still
+carries the previous bit until the SR latch moves on clkr (74 ns later at tt).
+A window whose last bit differed from its first therefore kept part of one
+transition, about 0.08 count (the 0 to 1 charge, -81 fC at tt, over one full
+step), and the model's sequence ended on a 0 where the transistors' ended on
+a 1. Each end of the window is now moved on to the moment the steering
+switches, by the bit delay plus the 5 ns read lead times the current of the
+bit then steering, on both sides.
+
+### 8.2 The first period carries a decision
+
+The model first steered the first period of run as a 0, the cleared latch.
+At ss_cold the transistors' first period carried a 1, and agreement reached
+-2 counts. The comparator's clock is clk gated by run, and run rises a few ns
+after a rising edge while clk is still high, so the comparator also decides
+on the integrator as it leaves reset. That state sits within a fraction of a
+millivolt of the threshold. The model now decides as run rises, and the
+outcome is the parameter start_bit, taken from the channel run (0 at tt and
+ff_hot, 1 at ss_cold).
+
+### 8.3 Tracking error of the integrator
+
+While a current flows into vg, the integrator amplifier needs an input error
+to carry it, and vg sits about +13 mV off vcm for a 0 and -13 mV for a 1 at
+tt (26 kOhm times the current). The comparator sees this on out. Without it
+the model's decisions differed from the transistors' wherever |v_int| was
+below about 16 mV, so the two sequences parted. The model now adds r_track
+times the current of the period just ended, fitted from vg - vcm against
+out - vcm and the steering bit at the decision edges of the channel run.
+
+With the three changes the model bench at every corner gives agreement 0
+counts and a balance difference of +0.006, +0.003 and -0.002 count at tt,
+ss_cold and ff_hot (`make datasheet DATASHEET_STEPS=model`, runs in
+build/datasheet/model_C).
+
+### 8.4 Transition charges and the time step of the channel run
+
+The charges that each kind of period delivers inside the loop were taken
+from the 128-cycle channel run at tt and 27 C. With the channel deck's own
+20 ns maximum step the two transition charges were -74.6 and +72.0 fC, a pair
+sum of -2.6 fC, and the balance moved by 0.12 count. At a 2 ns step they are
+-80.7 and +80.6 fC, against -81.8 and +81.6 fC from the transfer bench's
+forced patterns, so the transfer bench stands for the loop. The model bench
+reruns the channel deck at 2 ns. The channel bench keeps its 20 ns step for
+its ±2-count rows, so those rows carry an error of about 0.1 count from it.
+
+## 9 Mismatch against its budget
+
+`make datasheet` also ran the front end with one device group's mismatch at a
+time (datasheet, section 6.1). At -40 C the core mirror gives 0.35 C sigma and
+the loop amplifiers 0.37 C, against 0.13 C and 0.29 C in the architecture's
+error budget, while the total of 0.63 C meets the 0.7 C limit. The pnp pair,
+the bank copies, the NMOS return and the resistors stay within their
+allocations. No change was made. A larger core mirror and larger amplifier
+loads would be the next step if margin is needed.
