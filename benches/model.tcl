@@ -37,6 +37,17 @@ proc bench::deck {name source title {temp {}} {step {}}} {
     set channel [open [file join $root $source] r]
     set body [read $channel]
     close $channel
+
+    # ngspice lowercases the d_cosim arguments, so each simulation file is
+    # copied into the run folder under a lowercase name and given relative
+    foreach {match path} [regexp -all -inline {sim_args=\["\$ROOT/([^"]+)"\]} $body] {
+        set simulation [file join $root $path]
+        if {![file readable $simulation]} { error "$simulation is missing, run make logic-cosim" }
+        set copy [string tolower [file tail $path]]
+        file copy -force $simulation [file join $::env(SIGNOFF_DIR) $copy]
+        set body [string map [list $match "sim_args=\[\"./$copy\"\]"] $body]
+    }
+
     set body [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $body]
     if {$step ne {}} {
         set pattern {(?n)^tran\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s*$}

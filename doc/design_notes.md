@@ -313,3 +313,15 @@ error budget, while the total of 0.63 C meets the 0.7 C limit. The pnp pair,
 the bank copies, the NMOS return and the resistors stay within their
 allocations. No change was made. A larger core mirror and larger amplifier
 loads would be the next step if margin is needed.
+
+## 10 Benches
+
+### 10.1 A d_cosim path in upper case
+
+The first clean-clone run of `.ci/run` hung in the model bench. Its channel
+deck gave d_cosim the logic's simulation file by its full path, and ngspice
+lowercases that argument, so Icarus found no file under the clone's mixed-case
+temporary folder and the co-simulation waited on it without ending. The model
+bench now copies the file into its run folder under a lowercase name and
+passes it by a relative path, as signoff does for its own decks, and stops
+with an error when the file is missing.
