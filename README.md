@@ -54,8 +54,10 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
-and lewt_crossing.toml) on a clean clone on 2026-12-22, which took 12 minutes
-on 8 cores. The source column says which cells the figure was simulated from.
+and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 48 minutes
+on 8 cores, over the 30 minutes aimed at. Most of it is the model bench, about
+15 minutes a run, which signoff runs twice at each corner and three more times
+for the comparator fault. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
 their capacitance-only extraction and the other cells from their schematics.
 
