@@ -22,3 +22,32 @@ proc capture {args} {
     if {$code} { error $message }
     return $::captured
 }
+
+# Whole text of a file
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy of a case folder under ::cases, with one file edited by a lambda on
+# its text, or deleted
+proc variant {case file edit} {
+    set folder [makeDirectory variant_[incr ::variants]]
+    foreach path [glob [file join $::cases $case *.txt]] { file copy -force $path $folder }
+    set path [file join $folder $file]
+    if {$edit eq "delete"} {
+        file delete $path
+    } else {
+        write_text $path [apply $edit [read_text $path]]
+    }
+    return $folder
+}

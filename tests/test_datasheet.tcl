@@ -13,20 +13,6 @@ source $script
 source [file join $root tests helpers.tcl]
 set scratch [scratch_folder datasheet]
 
-proc text_of {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Front-end sweeps at 1.8 V whose reading is the temperature plus an offset
 # (C) and a gain term (C per C about 27 C), written as the deck writes them
 proc sweep_folder {offset gain} {
@@ -47,7 +33,7 @@ proc sweep_folder {offset gain} {
 }
 
 proc cells_lines {} {
-    datasheet::joined_lines [text_of [file join $::cases cells.spice]]
+    datasheet::joined_lines [read_text [file join $::cases cells.spice]]
 }
 
 proc groups_of {lines} {
@@ -126,7 +112,7 @@ test datasheet-2.5 {a missing 1.8 V sweep fails} -body {
 test datasheet-2.6 {a garbled sweep fails} -body {
     set folder [sweep_folder 0.0 0.0]
     set path [file join $folder sweep_1.8_temp.txt]
-    write_text $path [string map {e-07 x-07} [text_of $path]]
+    write_text $path [string map {e-07 x-07} [read_text $path]]
     datasheet::errors_at $folder {-40 85}
 } -returnCodes error -match glob -result {garbled field*}
 
@@ -242,7 +228,7 @@ test datasheet-5.2 {a table a supply, sorted by temperature} -body {
     datasheet::model_tables $tables tt [file join $cases model_4096.txt]
     set out {}
     foreach supply {1.8 1.62} {
-        set lines [lrange [split [string trim [text_of [file join $tables model_tt_$supply.dat]]] "\n"] 2 end]
+        set lines [lrange [split [string trim [read_text [file join $tables model_tt_$supply.dat]]] "\n"] 2 end]
         lappend out [lmap line $lines { lindex $line 1 }]
     }
     set out
@@ -258,19 +244,19 @@ test datasheet-5.4 {a missing model table fails} -body {
 
 test datasheet-5.5 {a table with other columns fails} -body {
     set path [file join [makeDirectory model_header] model_4096.txt]
-    write_text $path [string map {reading_c reading} [text_of [file join $cases model_4096.txt]]]
+    write_text $path [string map {reading_c reading} [read_text [file join $cases model_4096.txt]]]
     datasheet::model_rows $path
 } -returnCodes error -match glob -result {header of * is not*}
 
 test datasheet-5.6 {a garbled field fails} -body {
     set path [file join [makeDirectory model_garbled] model_4096.txt]
-    write_text $path [string map {-0.31 -O.31} [text_of [file join $cases model_4096.txt]]]
+    write_text $path [string map {-0.31 -O.31} [read_text [file join $cases model_4096.txt]]]
     datasheet::model_rows $path
 } -returnCodes error -match glob -result {garbled field '-O.31'*}
 
 test datasheet-5.7 {a short row fails} -body {
     set path [file join [makeDirectory model_short] model_4096.txt]
-    write_text $path [string map {"85.12 0.12" "85.12"} [text_of [file join $cases model_4096.txt]]]
+    write_text $path [string map {"85.12 0.12" "85.12"} [read_text [file join $cases model_4096.txt]]]
     datasheet::model_rows $path
 } -returnCodes error -match glob -result {row '1.8 85 2495 85.12' * 4 fields, 5 expected}
 
@@ -293,20 +279,20 @@ test datasheet-6.2 {a continuation line joins its instance} -body {
 } -result {8 8 1}
 
 test datasheet-6.3 {the kept group is untouched, the others lose their mismatch} -body {
-    set text [datasheet::keep_group_mismatch [text_of [file join $cases cells.spice]] core]
+    set text [datasheet::keep_group_mismatch [read_text [file join $cases cells.spice]] core]
     list [line_of $text lewt_bias_core X2] [line_of $text lewt_bias_core X0] \
         [string range [line_of $text lewt_power XMREP] end-17 end]
 } -result {{X2 VDDA vbp s1 VDDA sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=16}\
  {X0 VSSA VSSA a sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=1e12} {sd=0 mult=1e12 m=1}}
 
 test datasheet-6.4 {the same cut keeps another group} -body {
-    set text [datasheet::keep_group_mismatch [text_of [file join $cases cells.spice]] pnp]
+    set text [datasheet::keep_group_mismatch [read_text [file join $cases cells.spice]] pnp]
     list [line_of $text lewt_bias_core X0] [string match {*mult=1e12} [line_of $text lewt_bias_core X2]] \
         [string match {*mult=1e12} [line_of $text lewt_bias_core X1]] [line_of $text lewt_bias_core C0]
 } -result {{X0 VSSA VSSA a sky130_fd_pr__pnp_05v5_W3p40L3p40} 1 1 {C0 vbp VSSA 1.5f}}
 
 test datasheet-6.5 {an unknown group fails} -body {
-    datasheet::keep_group_mismatch [text_of [file join $cases cells.spice]] mirrors
+    datasheet::keep_group_mismatch [read_text [file join $cases cells.spice]] mirrors
 } -returnCodes error -result {no group 'mirrors'}
 
 test datasheet-6.6 {an instance that is not a kit device fails} -body {

@@ -21,20 +21,6 @@ proc figures {folder} {
 }
 
 
-# copy of a case with one file changed, in a scratch folder
-proc variant {case file edit} {
-    set folder [makeDirectory variant_[clock clicks]]
-    foreach path [glob [file join $::cases $case *.txt]] { file copy -force $path $folder }
-    set path [file join $folder $file]
-    if {$edit eq "delete"} {
-        file delete $path
-    } else {
-        set channel [open $path r]; set text [read $channel]; close $channel
-        set text [apply $edit $text]
-        set channel [open $path w]; puts -nonewline $channel $text; close $channel
-    }
-    return $folder
-}
 
 # ------------------------------------------------------------------------------
 # Known answers

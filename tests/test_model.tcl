@@ -13,33 +13,6 @@ source [file join $root tests helpers.tcl]
 set scratch [scratch_folder model]
 set work [makeDirectory work]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# copy of a case folder with one file edited by a lambda on its text, or
-# deleted
-proc variant {case file edit} {
-    set folder [makeDirectory variant_[incr ::variants]]
-    foreach path [glob [file join $::cases $case *.txt]] { file copy -force $path $folder }
-    set path [file join $folder $file]
-    if {$edit eq "delete"} {
-        file delete $path
-    } else {
-        write_text $path [apply $edit [read_text $path]]
-    }
-    return $folder
-}
-
 proc synthetic_run {folder {cycles 6}} {
     set values [channel::read_values [file join $folder channel_dc.txt]]
     set rows [lewt::read_table [file join $folder channel_int.txt] 7]

@@ -25,20 +25,6 @@ proc measure {folder} {
     figures [capture transfer::measure $folder]
 }
 
-# copy of a case with one file changed, in a scratch folder
-proc variant {case file edit} {
-    set folder [makeDirectory variant_[incr ::variants]]
-    foreach path [glob [file join $::cases $case *.txt]] { file copy -force $path $folder }
-    set path [file join $folder $file]
-    if {$edit eq "delete"} {
-        file delete $path
-    } else {
-        set channel [open $path r]; set text [read $channel]; close $channel
-        set text [apply $edit $text]
-        set channel [open $path w]; puts -nonewline $channel $text; close $channel
-    }
-    return $folder
-}
 
 # dc file with some values replaced
 proc set_value {case temp args} {
