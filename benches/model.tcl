@@ -158,7 +158,7 @@ proc bench::main {} {
 
     # front end
     foreach candidate $model::supplies {
-        set sweep($candidate) [model::sweep $dir $candidate]
+        set sweep($candidate) [lewt::sweep $dir $candidate]
     }
     lassign [model::currents $sweep($supply) $channel_temp] itemp_27 ivbe_27
     set i_ref [expr {$itemp_27 + $ivbe_27}]

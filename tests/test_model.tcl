@@ -172,7 +172,7 @@ test model-1.12 {charges between the transfer points on their parabola} -body {
 } -result {3.0089 -87.8127 3.06433}
 
 test model-1.13 {front-end currents at 27 C between sweep points} -body {
-    set rows [model::sweep [file join $cases frontend ideal] 1.8]
+    set rows [lewt::sweep [file join $cases frontend ideal] 1.8]
     lassign [model::currents $rows 27] itemp ivbe
     list [format %.6e $itemp] [format %.6f [expr {$itemp / ($itemp + $ivbe)}]]
 } -result {5.000000e-07 0.510397}
@@ -279,7 +279,7 @@ test model-2.14 {garbled channel waveform} -body {
 } -returnCodes error -match glob -result {garbled field*}
 
 test model-2.15 {missing front-end sweep} -body {
-    model::sweep [variant frontend/ideal sweep_1.62_vbe.txt delete] 1.62
+    lewt::sweep [variant frontend/ideal sweep_1.62_vbe.txt delete] 1.62
 } -returnCodes error -match glob -result {missing data file*sweep_1.62_vbe.txt}
 
 test model-2.16 {missing transfer run} -body {

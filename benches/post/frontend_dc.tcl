@@ -9,10 +9,7 @@ proc frontend_dc {folder} {
 
     # ratio per supply
     foreach supply $supplies {
-        set temp_rows [lewt::read_table [file join $folder sweep_${supply}_temp.txt] 3]
-        set vbe_rows [lewt::read_table [file join $folder sweep_${supply}_vbe.txt] 3]
-        set ratio($supply) [lewt::ratio $temp_rows $vbe_rows]
-        lewt::check_currents $ratio($supply)
+        set ratio($supply) [lewt::sweep $folder $supply]
     }
 
     # one-point trim at 27 C and 1.8 V

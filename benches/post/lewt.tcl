@@ -101,6 +101,16 @@ proc lewt::ratio {temp_rows vbe_rows} {
     return $out
 }
 
+# Ratio rows {temp mu i_temp i_vbe} of one supply's front-end sweeps in a
+# frontend_dc run folder, with every point at its operating currents
+proc lewt::sweep {folder supply} {
+    set temp_rows [read_table [file join $folder sweep_${supply}_temp.txt] 3]
+    set vbe_rows [read_table [file join $folder sweep_${supply}_vbe.txt] 3]
+    set rows [ratio $temp_rows $vbe_rows]
+    check_currents $rows
+    return $rows
+}
+
 # Linear interpolation of column 1 of a (temp, value) list at one temperature.
 proc lewt::at_temp {rows temp} {
     set previous {}

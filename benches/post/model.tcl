@@ -95,15 +95,6 @@ proc model::determinant {m} {
 # Front end and transfer runs
 # ------------------------------------------------------------------------------
 
-# Ratio rows {temp mu i_temp i_vbe} of one supply's front-end sweeps
-proc model::sweep {folder supply} {
-    set temp_rows [lewt::read_table [file join $folder sweep_${supply}_temp.txt] 3]
-    set vbe_rows [lewt::read_table [file join $folder sweep_${supply}_vbe.txt] 3]
-    set rows [lewt::ratio $temp_rows $vbe_rows]
-    lewt::check_currents $rows
-    return $rows
-}
-
 # I_TEMP and I_VBE at one temperature, linear between sweep points
 proc model::currents {rows temp} {
     set itemp [lewt::at_temp [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] $temp]

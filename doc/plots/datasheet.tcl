@@ -99,11 +99,7 @@ proc datasheet::ratios {folder {only {}}} {
     if {$only eq {}} { set only $supplies }
     set out {}
     foreach supply $only {
-        set temp_rows [lewt::read_table [file join $folder sweep_${supply}_temp.txt] 3]
-        set vbe_rows [lewt::read_table [file join $folder sweep_${supply}_vbe.txt] 3]
-        set rows [lewt::ratio $temp_rows $vbe_rows]
-        lewt::check_currents $rows
-        dict set out $supply $rows
+        dict set out $supply [lewt::sweep $folder $supply]
     }
     return $out
 }
