@@ -12,11 +12,8 @@ namespace eval bench {
     variable trim_temp 27
     variable channel_temp 27
 
-    # The channel deck's own 20 ns step lets the SR latch flip before clkr, as
-    # the transfer bench showed at 10 ns, and 5 ns still does at ff_hot. That
-    # moves the transition charges by several fC, so the conversion is rerun
-    # here at the transfer bench's 2 ns.
-    variable channel_step 2n
+    # ngspice runs by name: pid, log, status, outputs, started, done
+    variable runs {}
 }
 
 # ------------------------------------------------------------------------------
@@ -29,14 +26,14 @@ proc bench::need {names} {
     }
 }
 
-# Run deck from signoff's header and netlist and the body of a project deck.
+# Run deck from signoff's header and netlist and the body of a project deck,
+# with the project's benches/ includes written in, as signoff reads a deck.
 # The body keeps its own title as a comment. $ROOT and $PDK_ROOT are written
-# out, because this deck does not pass through signoff.
-proc bench::deck {name source title {temp {}} {step {}}} {
+# out, because this deck does not pass through signoff. params become .param
+# lines ahead of the body.
+proc bench::deck {name source title {temp {}} {params {}}} {
     variable root
-    set channel [open [file join $root $source] r]
-    set body [read $channel]
-    close $channel
+    set body [inlined $source]
 
     # ngspice lowercases the d_cosim arguments, so each simulation file is
     # copied into the run folder under a lowercase name and given relative
@@ -47,18 +44,13 @@ proc bench::deck {name source title {temp {}} {step {}}} {
         file copy -force $simulation [file join $::env(SIGNOFF_DIR) $copy]
         set body [string map [list $match "sim_args=\[\"./$copy\"\]"] $body]
     }
-
     set body [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $body]
-    if {$step ne {}} {
-        set pattern {(?n)^tran\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s*$}
-        if {[regexp -all $pattern $body] != 1} { error "$source has no single tran line with a maximum step" }
-        regsub $pattern $body "tran $step \\1 \\2 $step" body
-    }
 
     set text "* $title\n"
     append text ".include $::env(SIGNOFF_HEADER)\n"
     append text ".include $::env(SIGNOFF_NETLIST)\n"
     if {$temp ne {}} { append text ".temp $temp\n" }
+    dict for {param value} $params { append text ".param $param = $value\n" }
     append text $body
     set path [file join $::env(SIGNOFF_DIR) model_$name.sp]
     set channel [open $path w]
@@ -67,17 +59,62 @@ proc bench::deck {name source title {temp {}} {step {}}} {
     return $path
 }
 
-# One ngspice run in the run folder. Its outputs are removed first, so a run
-# that stops early cannot leave an old file behind.
-proc bench::spice {name deck outputs} {
-    set dir $::env(SIGNOFF_DIR)
-    foreach output $outputs { file delete -force [file join $dir $output] }
-    set log [file join $dir model_$name.log]
-    set started [clock seconds]
-    set code [catch {exec -ignorestderr sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} \
-        sh $dir $deck $log} message]
-    if {$code} { error "ngspice $name failed ($message), see $log" }
+# A project deck's text with each .include of $ROOT/benches/ replaced by the
+# file's own text, at any depth
+proc bench::inlined {source {parents {}}} {
+    variable root
+    if {$source in $parents} { error "$source includes itself" }
+    set path [file join $root $source]
+    if {![file readable $path]} { error "[lindex $parents end] includes $source, which is missing" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set out {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.include\s+\$ROOT/(benches/\S+)\s*$} $line -> included]} {
+            append out [inlined $included [linsert $parents end $source]]
+        } else {
+            append out $line "\n"
+        }
+    }
+    return $out
+}
 
+# Starts one ngspice run in the run folder, in the background. Its outputs
+# are removed first, so a run that stops early cannot leave an old file
+# behind. The shell writes ngspice's exit code into a status file once it has
+# ended. (The end of file on a pipe from each run came late: a run's end was
+# seen only once an ngspice started before it had ended too.)
+proc bench::start {name deck outputs} {
+    variable runs
+    set dir $::env(SIGNOFF_DIR)
+    set log [file join $dir model_$name.log]
+    set status [file join $dir model_$name.status]
+    foreach path [list {*}[lmap output $outputs {file join $dir $output}] $status $status.part] {
+        file delete -force $path
+    }
+    set pid [exec sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.part"; mv "$4.part" "$4"} \
+        sh $dir $deck $log $status &]
+    dict set runs $name [dict create pid $pid log $log status $status outputs $outputs \
+        started [clock seconds] done 0]
+}
+
+# Waits for one run and checks its exit code, log and outputs
+proc bench::finish {name} {
+    variable runs
+    dict with runs $name {}
+    while {![file exists $status]} {
+        if {![file exists /proc/$pid]} {
+            after 2000
+            if {![file exists $status]} { error "ngspice $name ended without an exit code, see $log" }
+        }
+        after 1000
+    }
+    dict set runs $name done 1
+    set channel [open $status r]
+    set code [string trim [read $channel]]
+    close $channel
+    if {$code ne "0"} { error "ngspice $name exited with '$code', see $log" }
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -85,9 +122,20 @@ proc bench::spice {name deck outputs} {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} { error "ngspice $name: $line" }
     }
     foreach output $outputs {
-        if {![file exists [file join $dir $output]]} { error "ngspice $name wrote no $output" }
+        if {![file exists [file join $::env(SIGNOFF_DIR) $output]]} { error "ngspice $name wrote no $output" }
     }
     puts "$name: [expr {[clock seconds] - $started}] s"
+}
+
+# Stops the runs still under way, when the bench fails
+proc bench::stop {} {
+    variable runs
+    dict for {name run} $runs {
+        if {![dict get $run done]} {
+            catch {exec pkill -P [dict get $run pid]}
+            catch {exec kill [dict get $run pid]}
+        }
+    }
 }
 
 proc bench::icarus {name cycles} {
@@ -123,7 +171,6 @@ proc bench::params_name {supply temp} {
 # ------------------------------------------------------------------------------
 
 proc bench::main {} {
-    variable channel_step
     variable short_cycles
     variable long_cycles
     variable trim_supply
@@ -142,24 +189,31 @@ proc bench::main {} {
     }
     if {$supply eq {}} { error "corner supply $::env(SIGNOFF_VDD) V is not a front-end sweep supply" }
 
-    # block runs
+    # block runs: the channel's conversion beside the front-end sweeps and,
+    # after them, the transfer runs, whose balance current they set
+    start channel [deck channel benches/model_channel.sp "model bench, 128-cycle conversion" \
+        $channel_temp] {channel_dc.txt channel_int.txt}
+
     set outputs {}
     foreach candidate $model::supplies {
         lappend outputs sweep_${candidate}_temp.txt sweep_${candidate}_vbe.txt
     }
-    spice frontend_dc [deck frontend_dc benches/frontend_dc.sp "model bench, front-end sweeps"] $outputs
-
-    set outputs {}
-    foreach temp $model::transfer_temps { lappend outputs transfer_${temp}_dc.txt transfer_${temp}_wave.txt }
-    spice transfer [deck transfer benches/transfer.sp "model bench, charge per period"] $outputs
-
-    spice channel [deck channel benches/channel.sp "model bench, 128-cycle conversion" \
-        $channel_temp $channel_step] {channel_dc.txt channel_int.txt}
-
-    # front end
+    start frontend_dc [deck frontend_dc benches/frontend_dc.sp "model bench, front-end sweeps"] $outputs
+    finish frontend_dc
     foreach candidate $model::supplies {
         set sweep($candidate) [lewt::sweep $dir $candidate]
     }
+    foreach temp $model::transfer_temps {
+        lassign [model::currents $sweep($supply) $temp] itemp ivbe
+        set params [dict create transfer_temp $temp i_temp $itemp i_vbe $ivbe]
+        start transfer_$temp [deck transfer_$temp benches/model_transfer.sp \
+            "model bench, charge per period at $temp C" {} $params] \
+            [list transfer_${temp}_dc.txt transfer_${temp}_wave.txt]
+        finish transfer_$temp
+    }
+    finish channel
+
+    # front end
     lassign [model::currents $sweep($supply) $channel_temp] itemp_27 ivbe_27
     set i_ref [expr {$itemp_27 + $ivbe_27}]
     set mu_dc [expr {$itemp_27 / $i_ref}]
@@ -170,7 +224,7 @@ proc bench::main {} {
     set c_int [dict get $charges_27 c_int]
 
     # channel run at 27 C
-    set values [channel::read_values [file join $dir channel_dc.txt]]
+    set values [model::conversion_values [file join $dir channel_dc.txt]]
     set half [dict get $values half]
     if {[dict get $values ready] < $half} { error "ready never rose in the channel run" }
     set rows [lewt::read_table [file join $dir channel_int.txt] 7]
@@ -307,6 +361,7 @@ proc bench::main {} {
 }
 
 if {[catch {bench::main} message]} {
+    bench::stop
     puts stderr "model: $message"
     exit 1
 }

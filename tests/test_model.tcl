@@ -14,7 +14,7 @@ set scratch [scratch_folder model]
 set work [makeDirectory work]
 
 proc synthetic_run {folder {cycles 6}} {
-    set values [channel::read_values [file join $folder channel_dc.txt]]
+    set values [model::conversion_values [file join $folder channel_dc.txt]]
     set rows [lewt::read_table [file join $folder channel_int.txt] 7]
     model::channel_edges $rows [dict get $values half] [dict get $values run_start] $cycles
 }
@@ -310,17 +310,21 @@ test model-2.21 {balance with an end bit that is not 0 or 1} -body {
     model::balance 65 127 0.5 0.5e-6 0.5e-6 3e-12 1e-6 0 0 0 x 0
 } -returnCodes error -result {bit 'x' is not 0 or 1}
 
-test model-2.21 {largest error of no rows} -body {
+test model-2.22 {largest error of no rows} -body {
     model::worst {} 4
 } -returnCodes error -result {no rows}
 
-test model-2.22 {bit that never changes inside run} -body {
+test model-2.23 {bit that never changes inside run} -body {
     model::bit_delay {1e-6 2e-6 3e-6} {0.5e-6 3.5e-6} 1e-6 3e-6
 } -returnCodes error -result {the bit never changes inside run}
 
 # ------------------------------------------------------------------------------
 
 set failed $::tcltest::numTests(Failed)
+test model-2.24 {channel run values without half} -body {
+    synthetic_run [variant model/channel channel_dc.txt {{text} {regsub -line {^half .*\n} $text {}}}]
+} -returnCodes error -match glob -result {no 'half' in *channel_dc.txt}
+
 cleanupTests
 file delete -force $scratch
 exit [expr {$failed > 0}]

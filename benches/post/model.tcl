@@ -158,6 +158,11 @@ proc model::crossings {rows column level direction} {
     return $out
 }
 
+# Scalar results of the model bench's channel run
+proc model::conversion_values {path} {
+    lewt::read_values $path {result ready half run_start}
+}
+
 # The channel run at its decision edges. Rows are {time clk run bit out vg
 # vcm}. Edge 0 is the clock edge on which run rises and edges 1 to cycles are
 # the decisions. v_int (out - vg), x (out - vcm) and y (vg - vcm) are read

@@ -70,12 +70,8 @@ puts -nonewline $channel $text
 close $channel
 
 set channel [open [file join $folder channel_dc.txt] w]
-puts $channel "i_temp 5.0e-07"
-puts $channel "i_vbe -5.0e-07"
-puts $channel "i_supply -1.5e-05"
 puts $channel "result [tcl::mathop::+ {*}$bits]"
 puts $channel "ready 1.8"
 puts $channel "half 0.9"
 puts $channel [format "run_start %.10e" [expr {0.5e-6 + $first * 1e-6 + 3e-9}]]
-puts $channel [format "charge_start %.10e" [expr {0.5e-6 + $first * 1e-6 + 200e-9}]]
 close $channel

@@ -1,0 +1,43 @@
+* model_channel  the channel's 128-cycle conversion for the model bench
+* ------------------------------------------------------------------------------
+* The conversion of channel.sp without its front-end copy, whose DC ratio the
+* model bench takes from its own frontend_dc sweeps. The copy cost as much
+* simulation time as the channel itself.
+* The time step is 2 ns, the transfer bench's: at the channel bench's 20 ns the
+* SR latch flips before clkr, and at 5 ns it still does at ff_hot, which moves
+* the transition charges by several fC.
+* The model bench runs this deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
+* signoff does not run it as a bench of its own.
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/include/conversion.sp
+
+.save v(vdig) v(clk) v(run) v(bit) v(ready)
++     v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
++     v(xdut.out) v(xdut.vg) v(xdut.vcm)
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 2n 205u 0 2n
+
+meas tran t_run when v(run)=0.9 rise=1
+
+* logic result, read after ready
+let last = length(time) - 1
+let half = v(vdig)[last] / 2
+let code = (v(r0)[last] gt half) + 2 * (v(r1)[last] gt half) + 4 * (v(r2)[last] gt half)
++ + 8 * (v(r3)[last] gt half) + 16 * (v(r4)[last] gt half) + 32 * (v(r5)[last] gt half)
++ + 64 * (v(r6)[last] gt half) + 128 * (v(r7)[last] gt half) + 256 * (v(r8)[last] gt half)
++ + 512 * (v(r9)[last] gt half) + 1024 * (v(r10)[last] gt half) + 2048 * (v(r11)[last] gt half)
++ + 4096 * (v(r12)[last] gt half) - 8192 * (v(r13)[last] gt half)
+let ready_v = v(ready)[last]
+
+echo "result $&code" > channel_dc.txt
+echo "ready $&ready_v" >> channel_dc.txt
+echo "half $&half" >> channel_dc.txt
+echo "run_start $&t_run" >> channel_dc.txt
+wrdata channel_int.txt v(clk) v(run) v(bit) v(xdut.out) v(xdut.vg) v(xdut.vcm)
+.endc
+
+.end
