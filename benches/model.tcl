@@ -190,7 +190,8 @@ proc bench::main {} {
     if {$supply eq {}} { error "corner supply $::env(SIGNOFF_VDD) V is not a front-end sweep supply" }
 
     # block runs: the channel's conversion beside the front-end sweeps and,
-    # after them, the transfer runs, whose balance current they set
+    # after them, the three transfer runs side by side, whose balance current
+    # the sweeps set
     start channel [deck channel benches/model_channel.sp "model bench, 128-cycle conversion" \
         $channel_temp] {channel_dc.txt channel_int.txt}
 
@@ -209,8 +210,8 @@ proc bench::main {} {
         start transfer_$temp [deck transfer_$temp benches/model_transfer.sp \
             "model bench, charge per period at $temp C" {} $params] \
             [list transfer_${temp}_dc.txt transfer_${temp}_wave.txt]
-        finish transfer_$temp
     }
+    foreach temp $model::transfer_temps { finish transfer_$temp }
     finish channel
 
     # front end

@@ -3,9 +3,13 @@
 * The conversion of channel.sp without its front-end copy, whose DC ratio the
 * model bench takes from its own frontend_dc sweeps. The copy cost as much
 * simulation time as the channel itself.
-* The time step is 2 ns, the transfer bench's: at the channel bench's 20 ns the
-* SR latch flips before clkr, and at 5 ns it still does at ff_hot, which moves
-* the transition charges by several fC.
+* Gear integration at a 5 ns maximum step. With the trapezoidal rule the SR
+* latch flips before clkr at the channel bench's 20 ns, and at 5 ns it still
+* does at ff_hot, which moves the transition charges by several fC; the
+* transfer bench runs at 2 ns for this. Gear at 5 ns gave the trapezoidal 2 ns
+* run's bits, t_bit within 0.4 ns, transition charges within 0.3 fC and balance
+* within 0.004 count at tt, ss_cold and ff_hot, in 60 % of its time. Gear at
+* 10 ns did not: its transition charges spread by 8 fC at ff_hot.
 * The model bench runs this deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
 * signoff does not run it as a bench of its own.
 * ------------------------------------------------------------------------------
@@ -19,7 +23,8 @@
 .control
 set num_threads=1
 set wr_singlescale
-tran 2n 205u 0 2n
+option method=gear
+tran 5n 205u 0 5n
 
 meas tran t_run when v(run)=0.9 rise=1
 

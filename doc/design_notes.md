@@ -301,8 +301,9 @@ from the 128-cycle channel run at tt and 27 C. With the channel deck's own
 sum of -2.6 fC, and the balance moved by 0.12 count. At a 2 ns step they are
 -80.7 and +80.6 fC, against -81.8 and +81.6 fC from the transfer bench's
 forced patterns, so the transfer bench stands for the loop. The model bench
-reruns the channel deck at 2 ns. The channel bench keeps its 20 ns step for
-its ±2-count rows, so those rows carry an error of about 0.1 count from it.
+runs the same conversion at 2 ns in its own deck, model_channel.sp (10.2). The
+channel bench keeps its 20 ns step for its ±2-count rows, so those rows carry
+an error of about 0.1 count from it.
 
 ## 9 Mismatch against its budget
 
@@ -325,3 +326,41 @@ temporary folder and the co-simulation waited on it without ending. The model
 bench now copies the file into its run folder under a lowercase name and
 passes it by a relative path, as signoff does for its own decks, and stops
 with an error when the file is missing.
+
+### 10.2 CI time of the model bench
+
+The clean-clone `.ci/run` took 45 to 48 minutes on 8 cores, against the 30
+aimed at. signoff runs the model bench six times in the specification pass
+(each corner at 27 C for model_agreement and model_balance and at its own
+temperature for the 4096-cycle rows) and three more times for the comparator
+fault, where it has two cores, so two of those runs follow each other. One
+run took about 12 minutes: 40 s of front-end sweeps, 270 s of transfer runs
+and 410 s of the channel conversion, one after another.
+
+Three causes, and what was done:
+
+- The channel and transfer decks carry a copy of the bias core, bank and
+  power cells for the DC ratio, and the copy cost as much simulation time as
+  the channel's blocks. The model bench needs no copy, because it has its own
+  frontend_dc sweeps. The two circuits moved into benches/include, and the
+  bench now runs model_channel.sp and model_transfer.sp, which leave the copy
+  out; model_transfer takes its balance current and its I_TEMP and I_VBE from
+  the bench's sweep at the transfer temperature. At 27 C that sweep value is
+  interpolated between 25 and 30 C, 0.008 fC a period away from the copy's.
+- The runs went one after another. The channel conversion now runs beside the
+  front-end sweeps, and the three transfer runs side by side after them.
+- The conversion ran with the trapezoidal rule at 2 ns (8.4). Gear
+  integration at 5 ns gave the same bits, t_bit within 0.4 ns, transition
+  charges within 0.3 fC and a transistor balance within 0.004 count at all
+  three corners, in 60 % of the time; Gear at 10 ns spread the transition
+  charges by 8 fC at ff_hot and was not taken.
+
+A run at tt now takes about 3 minutes. With the same channel and transfer
+runs, model_agreement stayed 0 counts at every corner, and model_balance moved
+by at most 0.003 count.
+
+The front-end sweeps were tried with temperature as the outer loop, one DC
+sweep of supply and bit per temperature, and were no faster, so frontend_dc.sp
+was kept. Under the kit's HSPICE-compatible set-up of ngspice
+(ngbehavior=hsa, which signoff sets) every DC point here needs gmin stepping,
+and a sweep takes four times as long as without it.
