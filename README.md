@@ -194,7 +194,7 @@ signoff/pending.
 | rtl | lewt_control, its testbenches and the model parameters they read |
 | model | real-number model of lewt_channel and its conversion testbench |
 | flow | OpenROAD flow configuration for lewt_control |
-| benches | ngspice benches and their measurement scripts (post) |
+| benches | ngspice benches, the circuits they share (include) and their measurement scripts (post) |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | tests of the measurement scripts, with their cases and planted faults |
 | doc | datasheet with its plots and their scripts, design review log, design notes, crossing table, layout pictures |

@@ -105,7 +105,7 @@ condition is given. A worst value names the corner where it occurs.
 | Mismatch sigma after trim | tt, -40 C, 30 samples | 0.63 C | 0.7 C | extracted | D2 |
 | Mismatch sigma after trim | tt, 85 C, 30 samples | 0.50 C | 0.7 C | extracted | D2 |
 | Mismatch sigma before trim | tt, 27 C, 30 samples | 3.14 C | reported | extracted | D2 |
-| Transfer departure after trim | -40 and 85 C against 27 C | 0.062 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
+| Transfer departure after trim | -40 and 85 C against 27 C | 0.057 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
 | Count error, 128 cycles | tt at -40, 27 and 85 C | -0.38 count | ±2 count | extracted | CI |
 | Count error, 128 cycles | each corner at its own temperature | 1.06 count (ss_cold) | ±2 count | extracted | CI |
 | Count error, 128 cycles | 27 C at every corner | 0.66 count (ss_cold) | ±2 count | extracted | CI |
@@ -120,7 +120,7 @@ condition is given. A worst value names the corner where it occurs.
 | Charge per steering transition | mirror bank alone | 1.90 fC (ff_hot) | 2 fC (project row) | extracted bank | CI |
 | Temperature noise, one 4096-cycle conversion | tt, 27 C, estimate | 0.077 C rms | | extracted, .noise | D4 |
 | Model minus transistor count, 128 cycles | 27 C, every corner | 0 count | ±2 count | model and extracted | D7 |
-| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.006 count (tt) | ±0.05 count (project row) | model and extracted | D7 |
+| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.003 count (tt) | ±0.05 count (project row) | model and extracted | D7 |
 | 4096-cycle model inaccuracy after trim | -40 to 85 C, 1.62 to 1.98 V | 0.60 C (tt and ff_hot) | 2 C (stretch), 3.0 C | model | D7 |
 | Logic testbench failures | RTL around the model, 25 conversions | 0 | 0 | RTL and model | CI |
 
@@ -171,9 +171,9 @@ The departures are listed below.
 
 | Corner | -40 C | 85 C |
 |---|---|---|
-| tt | +0.015 C | -0.048 C |
-| ss_cold | +0.062 C | -0.061 C |
-| ff_hot | +0.019 C | -0.043 C |
+| tt | +0.018 C | -0.041 C |
+| ss_cold | +0.057 C | -0.046 C |
+| ff_hot | +0.014 C | -0.031 C |
 
 ### 5.4 Wake-up
 
@@ -316,9 +316,9 @@ The parameters and their runs are listed below.
 
 | Parameter | Run |
 |---|---|
-| i_temp, i_vbe | front-end sweep -40 to 85 C at 1.62, 1.8 and 1.98 V |
-| q0_extra, q1_extra, q01, q10, c_int | transfer bench at -40, 27 and 85 C at the corner's supply, quadratic in temperature |
-| q_run_start, start_bit, vg_offset, gain, r_track, t_bit | 128-cycle channel conversion at 27 C, 2 ns time step |
+| i_temp, i_vbe | front-end sweep -40 to 85 C at 1.62, 1.8 and 1.98 V, which also sets the transfer runs' balance current |
+| q0_extra, q1_extra, q01, q10, c_int | transfer circuit without its front-end copy at -40, 27 and 85 C at the corner's supply, quadratic in temperature |
+| q_run_start, start_bit, vg_offset, gain, r_track, t_bit | 128-cycle channel conversion at 27 C without the front-end copy, Gear integration at a 5 ns step |
 | cmp_offset | 0, no systematic comparator offset resolved from the channel run's decisions |
 
 At tt and 27 C the model's transition charges are -81.8 and +81.6 fC and its
@@ -329,11 +329,11 @@ listed below (run D7).
 |---|---|---|---|
 | transistor count, 128 cycles at 27 C | 66 | 66 | 66 |
 | model count from the same start | 66 | 66 | 66 |
-| transistor balance (count) | +0.022 | +0.010 | +0.027 |
-| model balance (count) | +0.029 | +0.012 | +0.026 |
+| transistor balance (count) | +0.024 | +0.012 | +0.025 |
+| model balance (count) | +0.027 | +0.012 | +0.027 |
 | bit delay t_bit | 74 ns | 105 ns | 56 ns |
 | tracking r_track | 26.2 kOhm | 29.7 kOhm | 22.6 kOhm |
-| amplifier gain | 4850 | 4774 | 4443 |
+| amplifier gain | 4849 | 4801 | 4451 |
 | 4096-cycle inaccuracy after trim | 0.60 C | 0.49 C | 0.60 C |
 
 The balance is the ones of periods 2 to 128 less 127 times the DC ratio,

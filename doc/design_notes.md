@@ -340,8 +340,8 @@ and 410 s of the channel conversion, one after another.
 Three causes, and what was done:
 
 - The channel and transfer decks carry a copy of the bias core, bank and
-  power cells for the DC ratio, and the copy cost as much simulation time as
-  the channel's blocks. The model bench needs no copy, because it has its own
+  power cells for the DC ratio, and the copy cost about as much simulation
+  time as the channel's blocks. The model bench needs no copy, because it has its own
   frontend_dc sweeps. The two circuits moved into benches/include, and the
   bench now runs model_channel.sp and model_transfer.sp, which leave the copy
   out; model_transfer takes its balance current and its I_TEMP and I_VBE from
@@ -355,12 +355,20 @@ Three causes, and what was done:
   three corners, in 60 % of the time; Gear at 10 ns spread the transition
   charges by 8 fC at ff_hot and was not taken.
 
-A run at tt now takes about 3 minutes. With the same channel and transfer
-runs, model_agreement stayed 0 counts at every corner, and model_balance moved
-by at most 0.003 count.
+A run now takes about 3 minutes at each corner (run D7 of the datasheet,
+where the channel conversion took 155 to 171 s). model_agreement stayed 0
+counts at every corner, and model_balance went from +0.006, +0.003 and -0.002 to +0.003, +0.000 and
++0.001 count at tt, ss_cold and ff_hot.
+
+Moving the transfer circuit into its include put the front-end copy after the
+other elements in transfer.sp and split its .save line. Nothing else changed,
+yet the transfer departures moved by up to 0.015 C (-0.061 to -0.046 C at
+ss_cold and 85 C, run D5 of the datasheet), which is the size of that bench's
+numerical noise against its 0.5 C row.
 
 The front-end sweeps were tried with temperature as the outer loop, one DC
 sweep of supply and bit per temperature, and were no faster, so frontend_dc.sp
 was kept. Under the kit's HSPICE-compatible set-up of ngspice
-(ngbehavior=hsa, which signoff sets) every DC point here needs gmin stepping,
-and a sweep takes four times as long as without it.
+(ngbehavior=hsa, which signoff sets in its ngspice start-up file) every DC
+point here needs gmin stepping, and a sweep takes four times as long as
+without it.
