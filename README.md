@@ -54,10 +54,10 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
-and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 48 minutes
-on 8 cores, over the 30 minutes aimed at. Most of it is the model bench, about
-15 minutes a run, which signoff runs twice at each corner and three more times
-for the comparator fault. The source column says which cells the figure was simulated from.
+and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 24 minutes
+on 8 cores. The specification pass of signoff/lewt.toml took 16.5 minutes and
+its planted faults 6; the model bench, about 3 minutes a run, runs twice at
+each corner and three more times for the comparator fault. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
 their capacitance-only extraction and the other cells from their schematics.
 
@@ -72,7 +72,7 @@ their capacitance-only extraction and the other cells from their schematics.
 | count error, 128 cycles, each corner at its own temperature | ±2 | 1.06 (ss_cold) | extracted |
 | count error, 128 cycles, 27 C at every corner | ±2 | 0.66 (ss_cold) | extracted |
 | count error, start 20 mV off the threshold (project row) | ±2 | 0.62 | extracted |
-| transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.062 C (ss_cold) | extracted |
+| transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.057 C (ss_cold) | extracted |
 | active current, tt | 25 uA | 15.8 uA | extracted |
 | power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | extracted |
 | wake-up to 1 % of the final ratio | 50 us | 45.4 us (tt) | extracted |
@@ -86,7 +86,7 @@ their capacitance-only extraction and the other cells from their schematics.
 | logic setup and hold slack | 0 ns | 300.0 ns and 0.24 ns | routed sky130hd |
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
 | model minus transistor count, 128 cycles at 27 C | ±2 | 0 | model and extracted |
-| model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.006 (tt) | model and extracted |
+| model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.003 (tt) | model and extracted |
 | 4096-cycle model inaccuracy after trim (stretch 2 C, project row 3 C) | 2 C | 0.60 C (tt, ff_hot) | model |
 
 The crossing cases kept in signoff/lewt_crossing.toml are met on the
@@ -176,8 +176,9 @@ part of `make check`.
 `make datasheet` reruns the datasheet's curves (front end at the three
 corners, mismatch samples and one device group at a time, noise estimate,
 transfer, wake-up and the model bench) into build/datasheet and redraws the
-PNG plots in doc/plots with gnuplot (gnuplot-nox). It takes about 80 minutes on 3
-cores and is not part of `make check`. `make -f rtl/logic.mk model-params`
+PNG plots in doc/plots with gnuplot (gnuplot-nox). Its transfer and model
+steps took 18 minutes on 3 cores when last run; the other steps took about 35
+minutes when they were last run. It is not part of `make check`. `make -f rtl/logic.mk model-params`
 copies the model parameters at tt from that run into rtl/tb/params, which the
 logic testbench reads.
 `make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is
