@@ -177,8 +177,10 @@ part of `make check`.
 corners, mismatch samples and one device group at a time, noise estimate,
 transfer, wake-up and the model bench) into build/datasheet and redraws the
 PNG plots in doc/plots with gnuplot (gnuplot-nox). Its transfer and model
-steps took 18 minutes on 3 cores when last run; the other steps took about 35
-minutes when they were last run. It is not part of `make check`. `make -f rtl/logic.mk model-params`
+steps took 18 minutes on 3 cores when last run. The front-end, mismatch,
+group, noise, transfer and wake-up steps took about 35 minutes together when
+they were run before the model bench was made faster. It is not part of
+`make check`. `make -f rtl/logic.mk model-params`
 copies the model parameters at tt from that run into rtl/tb/params, which the
 logic testbench reads.
 `make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is

@@ -358,7 +358,9 @@ Three causes, and what was done:
 A run now takes about 3 minutes at each corner (run D7 of the datasheet,
 where the channel conversion took 155 to 171 s). model_agreement stayed 0
 counts at every corner, and model_balance went from +0.006, +0.003 and -0.002 to +0.003, +0.000 and
-+0.001 count at tt, ss_cold and ff_hot.
++0.001 count at tt, ss_cold and ff_hot. The clean-clone `.ci/run` then took
+24 minutes, 16.5 of them in the specification pass of signoff/lewt.toml and 6
+in its planted faults (README, section 2).
 
 Moving the transfer circuit into its include put the front-end copy after the
 other elements in transfer.sp and split its .save line. Nothing else changed,
