@@ -4,9 +4,9 @@
 * The circuit of transfer.sp without its front-end copy. The model bench runs
 * this deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST once for each transfer
 * temperature, and gives it transfer_temp and the I_TEMP and I_VBE of its own
-* frontend_dc sweep at that temperature and the corner's supply, which the copy
-* would have measured on the same circuit. The copy cost about as much
-* simulation time as the channel's blocks.
+* frontend_dc sweep at that temperature and the corner's supply. The sweep's
+* circuit is the copy's; at 27 C its values are interpolated between 25 and
+* 30 C. The copy cost about as much simulation time as the channel's blocks.
 * signoff does not run this deck as a bench of its own.
 * ------------------------------------------------------------------------------
 

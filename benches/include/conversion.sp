@@ -2,8 +2,8 @@
 * conversion.sp  the channel under its logic for one 128-cycle conversion
 * ------------------------------------------------------------------------------
 * Included by channel.sp, which adds a copy of the front end for the DC ratio,
-* and by model_channel.sp, which runs the same conversion at a finer time step
-* for the model bench. Supplies, clock, reset and start, the logic in d_cosim
+* and by model_channel.sp, which runs the same conversion for the model bench
+* by Gear integration at a finer time step. Supplies, clock, reset and start, the logic in d_cosim
 * with offset word zero, the kit's buffers on the controls, the channel, and
 * the start charge on C_int.
 * ------------------------------------------------------------------------------
@@ -62,7 +62,8 @@ xbuf_run  run_raw     0 0 vdig vdig run     sky130_fd_sc_hd__buf_2
 xdut      vdda 0 clk en rst_int run bit lewt_channel
 
 * start charge on C_int (3.1 pF) after the integrator reset opens and before
-* the first decision; zero in the normal run. The post checks the window.
+* the first decision; zero in the normal run. The channel bench's post checks
+* the window.
 .param start_mv = 0 start_at = 69.7u
 .csparam start_at = {start_at}
 istart    xdut.vg  0  pulse(0 {start_mv * 1e-3 * 3.1e-12 / 200n} {start_at} 10n 10n 190n 1)
