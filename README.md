@@ -55,9 +55,11 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
 and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 24 minutes
-on 8 cores. The specification pass of signoff/lewt.toml took 16.5 minutes and
-its planted faults 6; the model bench, about 3 minutes a run, runs twice at
-each corner and three more times for the comparator fault. The source column says which cells the figure was simulated from.
+on 8 cores. Three later clean-clone runs that day gave the same figures and
+took 27, 29 and 29 minutes, the last on the code as it stands: 20.7 minutes
+in the specification pass of signoff/lewt.toml and 6.6 in its planted faults.
+The model bench, about 3 minutes a run alone, runs twice at each corner and
+three more times for the comparator fault. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
 their capacitance-only extraction and the other cells from their schematics.
 

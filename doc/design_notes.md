@@ -358,9 +358,17 @@ Three causes, and what was done:
 A run now takes about 3 minutes at each corner (run D7 of the datasheet,
 where the channel conversion took 155 to 171 s). model_agreement stayed 0
 counts at every corner, and model_balance went from +0.006, +0.003 and -0.002 to +0.003, +0.000 and
-+0.001 count at tt, ss_cold and ff_hot. The clean-clone `.ci/run` then took
-24 minutes, 16.5 of them in the specification pass of signoff/lewt.toml and 6
-in its planted faults (README, section 2).
++0.001 count at tt, ss_cold and ff_hot. Four clean-clone runs of `.ci/run`
+then took 24, 27, 29 and 29 minutes, with the same figures; the last, on the
+final code, spent 20.7 minutes in the specification pass of signoff/lewt.toml
+and 6.6 in its planted faults. The same runs took longer in the later passes
+(the channel run at tt 157 to 210 s), and the third had other simulations
+beside it. The margin to 30 minutes is thin. The end of the specification
+pass is the three transfer runs, which signoff starts last, after the model
+bench's runs. Listing the benches longest first in lewt.toml did not change
+that order, and was undone. The transfer deck by Gear integration at 5 ns
+took 283 to 299 s for its three temperatures with other runs beside it,
+against 200 to 334 s for the 2 ns runs in CI, so it was not taken.
 
 Moving the transfer circuit into its include put the front-end copy after the
 other elements in transfer.sp and split its .save line. Nothing else changed,
