@@ -45,15 +45,7 @@ meas tran i_temp avg i(vsense_c) from=20u to=30u
 meas tran i_vbe  avg i(vsense_c) from=50u to=60u
 meas tran i_supply avg i(vdda) from=$&t_run to=$&t_done
 
-* logic result, read after ready
-let last = length(time) - 1
-let half = v(vdig)[last] / 2
-let code = (v(r0)[last] gt half) + 2 * (v(r1)[last] gt half) + 4 * (v(r2)[last] gt half)
-+ + 8 * (v(r3)[last] gt half) + 16 * (v(r4)[last] gt half) + 32 * (v(r5)[last] gt half)
-+ + 64 * (v(r6)[last] gt half) + 128 * (v(r7)[last] gt half) + 256 * (v(r8)[last] gt half)
-+ + 512 * (v(r9)[last] gt half) + 1024 * (v(r10)[last] gt half) + 2048 * (v(r11)[last] gt half)
-+ + 4096 * (v(r12)[last] gt half) - 8192 * (v(r13)[last] gt half)
-let ready_v = v(ready)[last]
+.include $ROOT/benches/include/conversion_result.sp
 
 echo "i_temp $&i_temp" > channel_dc.txt
 echo "i_vbe $&i_vbe" >> channel_dc.txt

@@ -65,7 +65,10 @@ proc bench::inlined {source {parents {}}} {
     variable root
     if {$source in $parents} { error "$source includes itself" }
     set path [file join $root $source]
-    if {![file readable $path]} { error "[lindex $parents end] includes $source, which is missing" }
+    if {![file readable $path]} {
+        if {$parents eq {}} { error "$source is missing" }
+        error "[lindex $parents end] includes $source, which is missing"
+    }
     set channel [open $path r]
     set text [read $channel]
     close $channel

@@ -25,26 +25,11 @@ set numdgt=10
 set temp_c = $&transfer_temp
 option temp = $temp_c
 
-* balance, then the patterns, as in transfer.sp
+set i_temp_value = "$&i_temp"
+set i_vbe_value = "$&i_vbe"
 let i_balance = (i_temp - i_vbe) / 2
-alter ibal dc = $&i_balance
-tran 2n 30u 0 2n
-
-let held_k = v(out_k) - v(vg_k)
-meas tran held_before find held_k at=1.45u
-meas tran held_after  find held_k at=2.2u
-let c_int = 300f / (held_before - held_after)
-
-echo "temp $temp_c" > transfer_{$temp_c}_dc.txt
-echo "vdd $&vdd_value" >> transfer_{$temp_c}_dc.txt
-echo "i_temp $&i_temp" >> transfer_{$temp_c}_dc.txt
-echo "i_vbe $&i_vbe" >> transfer_{$temp_c}_dc.txt
-echo "i_balance $&i_balance" >> transfer_{$temp_c}_dc.txt
-echo "c_int $&c_int" >> transfer_{$temp_c}_dc.txt
-echo "period 1e-6" >> transfer_{$temp_c}_dc.txt
-echo "first_sample 5.495e-6" >> transfer_{$temp_c}_dc.txt
-echo "cycles 24" >> transfer_{$temp_c}_dc.txt
-wrdata transfer_{$temp_c}_wave.txt v(clk) v(bit) v(out) v(vg)
+set i_balance_value = "$&i_balance"
+.include $ROOT/benches/include/transfer_run.sp
 .endc
 
 .end
