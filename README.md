@@ -56,8 +56,9 @@ figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
 and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 24 minutes
 on 8 cores. Three later clean-clone runs that day gave the same figures and
-took 27, 29 and 29 minutes, the last on the code as it stands: 20.7 minutes
-in the specification pass of signoff/lewt.toml and 6.6 in its planted faults.
+took 27, 29 and 29 minutes, and a fifth, on the benches as they stand, 21
+minutes: 15.4 minutes in the specification pass of signoff/lewt.toml and 4.9
+in its planted faults.
 The model bench, about 3 minutes a run alone, runs twice at each corner and
 three more times for the comparator fault. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from

@@ -358,10 +358,10 @@ Three causes, and what was done:
 A run now takes about 3 minutes at each corner (run D7 of the datasheet,
 where the channel conversion took 155 to 171 s). model_agreement stayed 0
 counts at every corner, and model_balance went from +0.006, +0.003 and -0.002 to +0.003, +0.000 and
-+0.001 count at tt, ss_cold and ff_hot. Four clean-clone runs of `.ci/run`
-then took 24, 27, 29 and 29 minutes, with the same figures; the last, on the
-final code, spent 20.7 minutes in the specification pass of signoff/lewt.toml
-and 6.6 in its planted faults. The same runs took longer in the later passes
++0.001 count at tt, ss_cold and ff_hot. Five clean-clone runs of `.ci/run`
+then took 24, 27, 29, 29 and 21 minutes, with the same figures; the fifth, on
+the benches as they stand, spent 15.4 minutes in the specification pass of
+signoff/lewt.toml and 4.9 in its planted faults. The same runs took longer in the later passes
 (the channel run at tt 157 to 210 s), and the third had other simulations
 beside it. The margin to 30 minutes is thin. The end of the specification
 pass is the three transfer runs, which signoff starts last, after the model
