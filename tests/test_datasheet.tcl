@@ -307,11 +307,11 @@ test datasheet-6.7 {a census short of the drawn counts fails} -body {
 # Group decks
 # ------------------------------------------------------------------------------
 
-set deck ".option seed=7 \n.param MC_MM_SWITCH=1\n.control\nforeach supply 1.8 1.62 1.98\nend\n.endc\n"
+set deck ".option seed=7 \n.param MC_MM_SWITCH=1\n.csparam mismatch_run = {MC_MM_SWITCH}\n.control\nforeach supply 1.8 1.62 1.98\nend\n.endc\n"
 
-test datasheet-7.1 {the deck keeps its seed and sweeps 1.8 V only} -body {
-    datasheet::group_deck $deck 7
-} -result ".option seed=7 \n.param MC_MM_SWITCH=1\n.control\nforeach supply 1.8\nend\n.endc\n"
+test datasheet-7.1 {a group deck is the sample's own deck} -body {
+    expr {[datasheet::group_deck $deck 7] eq $deck}
+} -result 1
 
 test datasheet-7.2 {a deck of another seed fails} -body {
     datasheet::group_deck $deck 17
@@ -321,9 +321,27 @@ test datasheet-7.3 {a deck without mismatch fails} -body {
     datasheet::group_deck [string map {SWITCH=1 SWITCH=0} $deck] 7
 } -returnCodes error -result {deck has its mismatch switched off}
 
-test datasheet-7.4 {a deck with another sweep fails} -body {
-    datasheet::group_deck [string map {"1.8 1.62 1.98" "1.8 1.62"} $deck] 7
+test datasheet-7.4 {a deck without the sample switch fails} -body {
+    datasheet::group_deck [string map {".csparam mismatch_run" ".csparam other"} $deck] 7
+} -returnCodes error -result {deck has no line '.csparam mismatch_run = {MC_MM_SWITCH}'}
+
+test datasheet-7.5 {a curve deck takes the full branch at 1.8 V only} -body {
+    datasheet::curve_deck $deck 7
+} -result ".option seed=7 \n.param MC_MM_SWITCH=1\n.csparam mismatch_run = 0\n.control\nforeach supply 1.8\nend\n.endc\n"
+
+test datasheet-7.6 {a curve deck with another sweep fails} -body {
+    datasheet::curve_deck [string map {"1.8 1.62 1.98" "1.8 1.62"} $deck] 7
 } -returnCodes error -result {deck has no line 'foreach supply 1.8 1.62 1.98'}
+
+test datasheet-7.7 {a sample folder gives its four points at 1.8 V} -body {
+    set rows [dict get [datasheet::ratios [file join $root tests cases frontend sample_rising] 1.8] 1.8]
+    list [lmap row $rows { lindex $row 0 }] \
+        [format_list [datasheet::errors_at [file join $root tests cases frontend sample_rising] {-40 85}]]
+} -result {{-40.0 25.0 30.0 85.0} {-1.3301 1.1699}}
+
+test datasheet-7.8 {a sample folder holds no other supply} -body {
+    datasheet::ratios [file join $root tests cases frontend sample_rising]
+} -returnCodes error -match glob -result {*holds a mismatch sample, 1.8 V only}
 
 # ------------------------------------------------------------------------------
 # Noise estimate

@@ -52,6 +52,43 @@ test gain {a 2 percent gain error gives -1.34 C at -40 C and 1.16 C at 85 C} -bo
 } -result {-1.3400 1.1600 1.3400 0.8600}
 
 # ------------------------------------------------------------------------------
+# Mismatch samples, 1.8 V at four temperatures
+# ------------------------------------------------------------------------------
+
+test sample_rising {a sample with a 3 C offset and a 2 percent gain} -body {
+    set f [figures [file join $cases sample_rising]]
+    list [dict get $f trimmed_error_m40_c] [dict get $f trimmed_error_p85_c] \
+        [dict get $f untrimmed_error_c] [dict exists $f inaccuracy_c]
+} -result {-1.3301 1.1699 3.0000 0}
+
+test sample_falling {the opposite gain swaps the signs at -40 and 85 C} -body {
+    set f [figures [file join $cases sample_falling]]
+    list [dict get $f trimmed_error_m40_c] [dict get $f trimmed_error_p85_c]
+} -result {1.3499 -1.1501}
+
+test sample_missing {a sample without its 25 and 30 C points fails} -body {
+    frontend_dc [variant sample_rising sample_vbe_middle.txt delete]
+} -returnCodes error -match glob -result {missing data file*sample_vbe_middle.txt}
+
+test sample_garbled {a garbled sample field fails} -body {
+    frontend_dc [variant sample_rising sample_temp_ends.txt {{text} {string map {e-07 x-07} $text}}]
+} -returnCodes error -match glob -result {garbled field*}
+
+test sample_temperatures {a sample at other temperatures fails} -body {
+    set shifted {{text} {string map {2.50000000e+01 2.00000000e+01} $text}}
+    set folder [variant sample_rising sample_temp_middle.txt $shifted]
+    write_text [file join $folder sample_vbe_middle.txt] \
+        [apply $shifted [read_text [file join $folder sample_vbe_middle.txt]]]
+    frontend_dc $folder
+} -returnCodes error -result {sample sweep at -40.0 20.0 30.0 85.0 C, not -40, 25, 30 and 85 C}
+
+test sample_beside_sweep {full sweeps are read even beside sample files} -body {
+    set folder [variant gain sweep_1.8_temp.txt {{text} {set text}}]
+    foreach path [glob [file join $cases sample_rising *.txt]] { file copy $path $folder }
+    dict get [figures $folder] trimmed_error_m40_c
+} -result -1.3400
+
+# ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 

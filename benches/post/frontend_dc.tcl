@@ -4,7 +4,50 @@
 
 source [file join [file dirname [info script]] lewt.tcl]
 
+# Ratio rows of a mismatch sample, which sweeps only 1.8 V at -40 and 85 C
+# (the ends files) and at 25 and 30 C (the middle files), in temperature order
+proc sample_sweep {folder} {
+    foreach state {temp vbe} {
+        set rows($state) {}
+        foreach part {ends middle} {
+            set path [file join $folder sample_${state}_${part}.txt]
+            lappend rows($state) {*}[lewt::read_table $path 3]
+        }
+        set rows($state) [lsort -real -index 0 $rows($state)]
+    }
+    set ratio [lewt::ratio $rows(temp) $rows(vbe)]
+    lewt::check_currents $ratio
+    set temps [lmap row $ratio {lindex $row 0}]
+    if {$temps ne {-40.0 25.0 30.0 85.0}} { error "sample sweep at $temps C, not -40, 25, 30 and 85 C" }
+    return $ratio
+}
+
+# trimmed errors at -40 and 85 C and the untrimmed error at 27 C, at 1.8 V
+proc sample_errors {ratio} {
+    set mu27 [lewt::at_temp $ratio 27.0]
+    set word [lewt::trim_word $mu27]
+    set errors {}
+    foreach temp {-40.0 85.0} {
+        lappend errors [expr {[lewt::trimmed_reading [lewt::at_temp $ratio $temp] $word] - $temp}]
+    }
+    return [list {*}$errors [expr {[lewt::reading $mu27] - 27.0}] $mu27 $word]
+}
+
 proc frontend_dc {folder} {
+    # a mismatch sample leaves the full sweeps out
+    if {![file exists [file join $folder sweep_1.8_temp.txt]]
+        && [file exists [file join $folder sample_temp_ends.txt]]} {
+        set ratio [sample_sweep $folder]
+        lassign [sample_errors $ratio] at_m40 at_p85 untrimmed mu27 word
+        puts [format "mu at -40, 27 and 85 C (1.8 V): %.5f %.5f %.5f" \
+            [lewt::at_temp $ratio -40.0] $mu27 [lewt::at_temp $ratio 85.0]]
+        puts "trim word: $word, mismatch sample at -40, 27 and 85 C only"
+        puts [format "trimmed_error_m40_c = %.4f" $at_m40]
+        puts [format "trimmed_error_p85_c = %.4f" $at_p85]
+        puts [format "untrimmed_error_c = %.4f" $untrimmed]
+        return
+    }
+
     set supplies {1.8 1.62 1.98}
 
     # ratio per supply

@@ -87,7 +87,13 @@ step_mismatch() {
     count=$(samples)
     run frontend_dc_mismatch signoff sim $config frontend_dc --corner tt --samples "$count" -j 3 \
         --out $out/frontend_dc_mismatch
-    table mismatch $out/frontend_dc_mismatch $tables "$count"
+    if [[ $plot_only == 0 ]]; then
+        table mismatch-prepare $out/frontend_dc_mismatch $out/mismatch_sweeps "$count"
+        find $out/mismatch_sweeps -name run.sp -printf '%h\n' | sort -V \
+            | xargs -P 3 -I {} sh -c 'cd "{}" && ngspice -b run.sp >run.log 2>&1' \
+            || fail "an ngspice run under $out/mismatch_sweeps failed"
+    fi
+    table mismatch $out/frontend_dc_mismatch $out/mismatch_sweeps $tables "$count"
     local command sigma_m40 sigma_p85
     command=$(command_of frontend_dc_mismatch)
     sigma_m40=$(value sigma_m40_c $tables/mismatch_sigma.txt)

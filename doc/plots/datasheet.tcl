@@ -4,6 +4,7 @@
 
 set datasheet_posts [file join [file dirname [file normalize [info script]]] .. .. benches post]
 source [file join $datasheet_posts lewt.tcl]
+source [file join $datasheet_posts frontend_dc.tcl]
 source [file join $datasheet_posts transfer.tcl]
 source [file join $datasheet_posts wakeup.tcl]
 
@@ -14,9 +15,12 @@ namespace eval datasheet {
     # ratio from the design, LEWT architecture section 1
     variable architecture_mu {-40 0.36 27 0.47 85 0.56}
 
-    # run.sp of a mismatch sample sweeps these supplies, the group runs 1.8 V
-    variable deck_sweep  "foreach supply 1.8 1.62 1.98"
-    variable group_sweep "foreach supply 1.8"
+    # A mismatch sample's run.sp takes its short branch on this line. The
+    # curves of the mismatch plot need the full sweep at 1.8 V instead.
+    variable sample_switch ".csparam mismatch_run = {MC_MM_SWITCH}"
+    variable curve_switch  ".csparam mismatch_run = 0"
+    variable deck_sweep    "foreach supply 1.8 1.62 1.98"
+    variable curve_sweep   "foreach supply 1.8"
 
     # A subcircuit parameter of the kit's devices that only divides their
     # mismatch terms. An instance given this value keeps its device and
@@ -98,6 +102,13 @@ proc datasheet::ratios {folder {only {}}} {
     variable supplies
     if {$only eq {}} { set only $supplies }
     set out {}
+
+    # a mismatch sample's folder holds 1.8 V at -40, 25, 30 and 85 C only
+    if {![file exists [file join $folder sweep_1.8_temp.txt]]
+        && [file exists [file join $folder sample_temp_ends.txt]]} {
+        if {$only ne {1.8}} { error "$folder holds a mismatch sample, 1.8 V only" }
+        return [dict create 1.8 [sample_sweep $folder]]
+    }
     foreach supply $only {
         dict set out $supply [lewt::sweep $folder $supply]
     }
@@ -494,14 +505,25 @@ proc datasheet::keep_group_mismatch {text keep} {
     return [join $lines "\n"]
 }
 
-# Deck of a mismatch sample cut to the 1.8 V sweeps, checked for its seed
+# Deck of a mismatch sample, checked for its seed and its short branch
 proc datasheet::group_deck {text seed} {
-    variable deck_sweep
-    variable group_sweep
+    variable sample_switch
     if {![regexp -line "^\\.option seed=$seed\\s*$" $text]} { error "deck is not seed $seed" }
     if {![regexp -line {^\.param MC_MM_SWITCH=1$} $text]} { error "deck has its mismatch switched off" }
-    if {[regsub -line "^$deck_sweep\$" $text $group_sweep text] != 1} {
-        error "deck has no line '$deck_sweep'"
+    if {[string first "\n$sample_switch\n" $text] < 0} { error "deck has no line '$sample_switch'" }
+    return $text
+}
+
+# The same deck with the full sweep at 1.8 V, for the curves over temperature
+proc datasheet::curve_deck {text seed} {
+    variable sample_switch
+    variable curve_switch
+    variable deck_sweep
+    variable curve_sweep
+    set text [group_deck $text $seed]
+    set text [string map [list "\n$sample_switch\n" "\n$curve_switch\n"] $text]
+    if {[regsub -line "^$deck_sweep\$" $text $curve_sweep text] != 1} {
+        error "deck has no line '[string trim $deck_sweep]'"
     }
     return $text
 }
@@ -587,16 +609,39 @@ proc datasheet::step_frontend {out tables} {
     }
 }
 
-proc datasheet::step_mismatch {out tables samples} {
+# One folder a seed with the sample's deck, swept in full at 1.8 V
+proc datasheet::step_mismatch_prepare {out sweeps samples} {
+    set spiceinit [file join $out spice .spiceinit]
+    file delete -force $sweeps
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set sample [run_folder $out frontend_dc tt_sample_$seed]
+        set folder [file join $sweeps seed_$seed]
+        write_file [file join $folder run.sp] [curve_deck [read_file [file join $sample run.sp]] $seed]
+        file copy [file join $sample cells.spice] [file join $folder cells.spice]
+        file copy $spiceinit [file join $folder .spiceinit]
+    }
+}
+
+# Curves from the full sweeps, each checked at -40 and 85 C against
+# sign-off's own sample, sigma from sign-off's samples
+proc datasheet::step_mismatch {out sweeps tables samples} {
     set curves {}
     set at_m40 {}
     set at_p85 {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        set folder [run_folder $out frontend_dc tt_sample_$seed]
-        set errors [dict get [trimmed_errors [ratios $folder 1.8]] errors 1.8]
+        set sample [run_folder $out frontend_dc tt_sample_$seed]
+        lassign [errors_at $sample {-40 85}] m40 p85
+        set errors [dict get [trimmed_errors [ratios [file join $sweeps seed_$seed] 1.8]] errors 1.8]
+        foreach temp {-40 85} own [list $m40 $p85] {
+            set swept [lewt::at_temp $errors $temp]
+            if {abs($swept - $own) > 1e-3} {
+                error [format "full sweep of seed %d reads %.4f C at %d C where sign-off's sample reads %.4f C" \
+                    $seed $swept $temp $own]
+            }
+        }
         lappend curves $errors
-        lappend at_m40 [lewt::at_temp $errors -40]
-        lappend at_p85 [lewt::at_temp $errors 85]
+        lappend at_m40 $m40
+        lappend at_p85 $p85
     }
     set rows {}
     foreach row [lindex $curves 0] {

@@ -32,8 +32,34 @@ proc write_case {name shifts {gain {}}} {
     }
 }
 
+# A mismatch sample's files, 1.8 V at -40 and 85 C and at 25 and 30 C, with a
+# reading offset and gain term as above
+proc write_sample {name shift gain} {
+    set folder [file join [file dirname [info script]] $name]
+    file mkdir $folder
+    foreach {part temps} {ends {-40 85} middle {25 30}} {
+        set temp_text " temp-sweep      i(vsense)       v(vcm)\n"
+        set vbe_text $temp_text
+        foreach temp $temps {
+            set reading [expr {$temp + $shift + $gain * ($temp - 27.0)}]
+            set mu [expr {($reading - $lewt::scale_b) / $lewt::scale_a}]
+            set itemp [expr {0.5e-6 * ($temp + 273.15) / 300.15}]
+            set ivbe [expr {$itemp * (1.0 - $mu) / $mu}]
+            append temp_text [format "%.8e  %.8e  %.8e\n" $temp $itemp 0.62]
+            append vbe_text [format "%.8e  %.8e  %.8e\n" $temp [expr {-$ivbe}] 0.62]
+        }
+        foreach {kind text} [list temp $temp_text vbe $vbe_text] {
+            set channel [open [file join $folder sample_${kind}_$part.txt] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    }
+}
+
 write_case ideal      {1.8 0.0 1.62 0.0 1.98 0.0}
 write_case low_supply {1.8 0.0 1.62 2.0 1.98 0.0}
 write_case high_supply {1.8 0.0 1.62 0.0 1.98 -2.5}
 write_case offset     {1.8 3.0 1.62 3.0 1.98 3.0}
 write_case gain       {1.8 0.0 1.62 0.0 1.98 0.0} {1.8 0.02}
+write_sample sample_rising  3.0 0.02
+write_sample sample_falling 3.0 -0.02
