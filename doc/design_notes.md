@@ -382,3 +382,27 @@ was kept. Under the kit's HSPICE-compatible set-up of ngspice
 (ngbehavior=hsa, which signoff sets in its ngspice start-up file) every DC
 point here needs gmin stepping, and a sweep takes four times as long as
 without it.
+
+### 10.3 Mismatch samples at three corners
+
+The locked mismatch rows now draw their 30 samples at tt, ss_cold and ff_hot,
+60 more runs of frontend_dc in every CI run. A full run sweeps three supplies
+and both steering states over 26 temperatures, 156 DC points that each restart
+by gmin stepping, and takes 42 s at tt (`signoff sim signoff/lewt.toml
+frontend_dc --corner tt --samples 0`), so the 60 runs would have added about
+42 minutes of one core. A sample is judged only by its error at -40 and 85 C
+after the trim at 27 C and 1.8 V, and by its untrimmed error at 27 C. The
+deck therefore reads the kit's mismatch switch (MC_MM_SWITCH, 1 only in its
+mismatch sections) and, in a sample, sweeps 1.8 V at -40 and 85 C and at 25 and
+30 C, between which the trim reads 27 C, eight DC points in all. The figures
+are those of the full sweep: three ss_cold samples gave the same values to the
+fourth decimal both ways, and 31 runs at ss_cold (nominal and 30 samples) took
+62 s on two cores. The nominal run keeps the full sweep for the inaccuracy
+rows. The datasheet's mismatch curves still need every temperature, so
+`make datasheet` reruns each sample's deck with the sample branch switched off
+at 1.8 V.
+
+With the same 30 seeds, the trimmed sigma at -40 C is 0.626 C at tt, 0.676 C
+at ss_cold and 0.593 C at ff_hot, and at 85 C 0.505, 0.513 and 0.475 C
+(`signoff sim signoff/lewt.toml frontend_dc --corner C`, each corner alone).
+The worst, 0.676 C at ss_cold, meets 0.7 C with a margin of 3.5 percent.
