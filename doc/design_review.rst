@@ -8,7 +8,12 @@ LEWT design review log
 The plan was reviewed before design work.
 Each finding was worked as a concrete failing case, and the plan was corrected
 before any block was designed. A second reading of the plan added cases S1 and
-S2, and a third reading, before the core was drawn, added R9 to R12. The table below lists every finding with the bench or run that covers it.
+S2, and a third reading, before the core was drawn, added R9 to R12. A
+reading of the drawn core, the model and the later work added R13 to R24, of
+which R17 and R22 to R24 concern the design as built and are listed here. R13
+to R16 and R18 to R21 belong to the rotated bank and the redrawn cells, which
+are not built yet. The table below lists every finding with the bench or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +140,16 @@ S2, and a third reading, before the core was drawn, added R9 to R12. The table b
        and 141 um). frontend_dc at tt gave 0.60 C on the schematic after the
        change.
      - frontend_dc at every corner and lvs of signoff/lewt_bias_core.toml.
+   * - R23
+     - The locked mismatch rows drew their 30 samples at tt alone, while the
+       specification judges every row at its worst corner. With the same
+       seeds at ss_cold the trimmed sigma at -40 C is 0.676 C against 0.7 C.
+     - serious
+     - The lock names tt, ss_cold and ff_hot for mismatch_m40 and
+       mismatch_p85. A mismatch sample of frontend_dc sweeps only the eight
+       DC points that its figures need, so the 60 added samples cost less
+       than the 30 full sweeps did before (design notes, 10.3).
+     - mismatch_m40 and mismatch_p85 in signoff/lewt.toml, 30 samples at
+       each of the three corners: 0.626, 0.676 and 0.593 C at -40 C, and
+       0.505, 0.513 and 0.475 C at 85 C, at tt, ss_cold and ff_hot
+       (signoff sim of frontend_dc at each corner).
