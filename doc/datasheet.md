@@ -105,6 +105,8 @@ condition is given. A worst value names the corner where it occurs.
 | Mismatch sigma after trim | tt, -40 C, 30 samples | 0.63 C | 0.7 C | extracted | D2 |
 | Mismatch sigma after trim | tt, 85 C, 30 samples | 0.50 C | 0.7 C | extracted | D2 |
 | Mismatch sigma before trim | tt, 27 C, 30 samples | 3.14 C | reported | extracted | D2 |
+| Mismatch sigma after trim | -40 C, 30 samples at each of tt, ss_cold and ff_hot | 0.676 C (ss_cold) | 0.7 C | extracted | CI |
+| Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.513 C (ss_cold) | 0.7 C | extracted | CI |
 | Transfer departure after trim | -40 and 85 C against 27 C | 0.057 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
 | Count error, 128 cycles | tt at -40, 27 and 85 C | -0.38 count | ±2 count | extracted | CI |
 | Count error, 128 cycles | each corner at its own temperature | 1.06 count (ss_cold) | ±2 count | extracted | CI |
@@ -211,10 +213,18 @@ lewt_power at tt, 27 C, 1.8 V, run D4.
 
 ## 6 Mismatch
 
-The mismatch runs use the kit's fixed-seed mismatch models at tt with 30
-samples, as the mismatch rows of the sign-off configuration do. Each sample
-is trimmed at 27 C and 1.8 V with its own trim word. The sample curves are
-plotted below with the curve without mismatch.
+The mismatch runs use the kit's fixed-seed mismatch models with 30 samples.
+The mismatch rows of the sign-off configuration draw them at tt, ss_cold and
+ff_hot, and the curves and the contribution split below are taken at tt.
+Each sample is trimmed at 27 C and 1.8 V with its own trim word. The sample
+curves are plotted below with the curve without mismatch. With the same seeds
+the trimmed sigma at -40 C is 0.626 C at tt, 0.676 C at ss_cold and 0.593 C at
+ff_hot, and at 85 C 0.505, 0.513 and 0.475 C (CI).
+
+A sign-off sample sweeps only 1.8 V at -40, 25, 30 and 85 C, the points that
+its figures need. For the curves, `make datasheet` runs the deck of each D2
+sample again with its full 1.8 V sweep and checks each curve against the
+sample's own figures at -40 and 85 C.
 
 ![Trimmed error of the mismatch samples](plots/mismatch.png)
 
@@ -223,8 +233,7 @@ Source: extracted bias core and mirror bank, schematic lewt_power, run D2.
 ### 6.1 Contributions
 
 The split below was obtained by keeping the mismatch of one device group at a
-time (run D3). The decks and cells of the 30 samples of D2 were copied, the
-sweeps cut to 1.8 V, and every instance outside the group was given
+time (run D3). The decks and cells of the 30 samples of D2 were copied, and every instance outside the group was given
 mult=1e12. In the kit's models (models_fet.spice, models_bjt.spice and the
 res_high_po and cap_mim models) the subcircuit parameter mult appears only
 under the square root that divides each mismatch term, so such an instance
@@ -378,9 +387,9 @@ The items below are not covered by any simulation behind this datasheet.
   to the other two supplies unchanged, and its start, gain and tracking
   terms are taken at 27 C and carried to every temperature.
 - The transfer error between the three simulated temperatures.
-- Mismatch away from tt. The mismatch samples run at tt alone, their sigma
-  is taken at 1.8 V, and they hold the front end only (bias core, mirror
-  bank and lewt_power). The integrator's and the comparator's mismatch enter
+- Mismatch at the other crossings. The mismatch samples run at tt, ss_cold
+  and ff_hot, their sigma is taken at 1.8 V, and they hold the front end
+  only (bias core, mirror bank and lewt_power). The integrator's and the comparator's mismatch enter
   no figure here.
 - Gradients and package stress. The common-centroid arrangement of Q1 and
   Q8, the core mirror, the bank copies and R1 and R2 is shown by the layout,
