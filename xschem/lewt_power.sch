@@ -127,7 +127,7 @@ C {lab_pin.sym} 480 150 0 0 {name=l80 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 520 120 0 1 {name=l81 sig_type=std_logic lab=vbv}
 C {lab_pin.sym} 520 180 0 1 {name=l82 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 520 150 0 1 {name=l83 sig_type=std_logic lab=VSSA}
-T {holds vbv low while off: the vcp cascodes block the current, and at wake vbv rises 0.3 to 0.6 V instead of falling 1.2 V} 570 140 0 0 0.2 0.2 {}
+T {holds vbv low while off, where the vcp cascodes block its branches; the tie below shares its charge with vbp at wake} 570 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPD_VCP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l84 sig_type=std_logic lab=ena}
 C {lab_pin.sym} 520 270 0 1 {name=l85 sig_type=std_logic lab=VDDA}
@@ -281,3 +281,30 @@ C {capa.sym} 2800 100 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire loa
 C {lab_pin.sym} 2800 70 0 1 {name=l190 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2800 130 0 1 {name=l191 sig_type=std_logic lab=VSSA}
 T {wire load} 2830 90 0 0 0.2 0.2 {}
+T {---- vbv tie ----} 2760 250 0 0 0.3 0.3 {}
+T {While the injector runs, a transmission gate joins vbv to vbp. At the
+enable edge vbv, held at VSSA, shares charge with vbp, held at VDDA,
+so both lines start near their operating level.} 2760 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=MPKB L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 500 0 0 {name=l301 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 470 0 1 {name=l302 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2820 530 0 1 {name=l303 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 2820 500 0 1 {name=l304 sig_type=std_logic lab=VDDA}
+T {minimum} 2870 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 650 0 0 {name=MNKB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 650 0 0 {name=l305 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 620 0 1 {name=l306 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 2820 680 0 1 {name=l307 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2820 650 0 1 {name=l308 sig_type=std_logic lab=VSSA}
+T {minimum} 2870 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MNTIE L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 800 0 0 {name=l309 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 770 0 1 {name=l310 sig_type=std_logic lab=vbv}
+C {lab_pin.sym} 2820 830 0 1 {name=l311 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2820 800 0 1 {name=l312 sig_type=std_logic lab=VSSA}
+T {L=1, leaks little when off} 2870 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 950 0 0 {name=MPTIE L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 950 0 0 {name=l313 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 2820 920 0 1 {name=l314 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2820 980 0 1 {name=l315 sig_type=std_logic lab=vbv}
+C {lab_pin.sym} 2820 950 0 1 {name=l316 sig_type=std_logic lab=VDDA}
