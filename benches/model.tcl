@@ -153,20 +153,29 @@ proc bench::icarus {name cycles} {
     return $path
 }
 
-# One model conversion. vvp's output is kept beside the parameter file.
-proc bench::convert {vvp params cycles {edges 0}} {
+# One model conversion, following the given bits when there are any. vvp's
+# output is kept beside the parameter file.
+proc bench::convert {vvp params cycles {edges 0} {follow {}}} {
     set arguments [list +lewt_params=$params]
+    set log [file rootname $params]_$cycles
     if {$edges} { lappend arguments +edges }
+    if {$follow ne {}} {
+        lappend arguments +follow=[model::follow_string $follow]
+        append log _followed
+    }
     set code [catch {exec vvp -n $vvp {*}$arguments 2>@1} output]
-    set channel [open [file rootname $params]_$cycles.log w]
+    set channel [open $log.log w]
     puts -nonewline $channel $output
     close $channel
     if {$code} { error "model run on [file tail $params] failed: [lindex [split $output \n] 0]" }
     model::read_conversion $output $cycles $edges
 }
 
-proc bench::params_name {supply temp} {
-    file join $::env(SIGNOFF_DIR) params_${supply}_$temp.txt
+# Parameter file of one operating point. A start given names the copy whose
+# start_bit is that start.
+proc bench::params_name {supply temp {start {}}} {
+    if {$start eq {}} { return [file join $::env(SIGNOFF_DIR) params_${supply}_$temp.txt] }
+    file join $::env(SIGNOFF_DIR) params_${supply}_${temp}_start$start.txt
 }
 
 # ------------------------------------------------------------------------------
@@ -293,6 +302,12 @@ proc bench::main {} {
             "gain, r_track: fit of vg - vcm against out - vcm at the decision edges, with the steering bit as a second term" \
             $cmp_note]
         model::write_params [params_name $at_supply $temp] $comments $values
+
+        # the other start, for the 4096-cycle conversions
+        set other [expr {!$start_bit}]
+        model::write_params [params_name $at_supply $temp $other] \
+            [linsert $comments 1 "start_bit set to $other, the other outcome of the first decision"] \
+            [dict replace $values start_bit $other]
     }
 
     # 128-cycle model conversion from the channel run's start
@@ -310,19 +325,53 @@ proc bench::main {} {
         $itemp_27 $ivbe_27 $c_int $period [lindex $v_model 0] [lindex $v_model end] \
         [lindex $latches 0] [lindex $latches end] $shift_tr]
 
-    # 4096-cycle conversions over temperature and supply
+    # The model again, its latch following the transistors' bits, so that
+    # both integrate the same sequence. A decision taken within a fraction of
+    # a millivolt of the threshold would otherwise part the two sequences
+    # for a dozen periods.
+    lassign [convert $vvp [params_name $supply $channel_temp] $short_cycles 1 $bits] \
+        followed_count v_followed followed_latches followed_decisions
+    if {$followed_latches ne $bits} { error "the followed model run did not steer the transistors' bits" }
+    lassign [model::trajectory_difference $v_tr $v_followed 2 $short_cycles] trajectory trajectory_edge
+    set x_tr [dict get $run x]
+    set band [model::unresolved_band [lrange $x_tr 1 end-1] [lrange $bits 1 end] $cmp_offset]
+    lassign [model::differing_decisions $bits [lrange $x_tr 0 end-1] $v_tr $followed_decisions \
+        $v_followed $band 1 [expr {$short_cycles - 1}]] decisions_resolved decisions_unresolved
+
+    # 4096-cycle conversions over temperature and supply, with either outcome
+    # of the first decision at the trim point and at every point, the worst
+    # kept. The channel run shows only the outcome at its own temperature.
     set vvp [icarus model_$long_cycles $long_cycles]
-    lassign [convert $vvp [params_name $trim_supply $trim_temp] $long_cycles] trim_count
-    set word [lewt::trim_word [expr {double($trim_count) / $long_cycles}]]
     set counts {}
-    foreach point $grid {
-        lassign $point at_supply temp
-        lassign [convert $vvp [params_name $at_supply $temp] $long_cycles] count
-        lappend counts [list $at_supply $temp $count]
+    set trims {}
+    foreach start {0 1} {
+        set path [expr {$start == $start_bit ? [params_name $trim_supply $trim_temp]
+            : [params_name $trim_supply $trim_temp $start]}]
+        lappend trims [lindex [convert $vvp $path $long_cycles] 0]
+        foreach point $grid {
+            lassign $point at_supply temp
+            set path [expr {$start == $start_bit ? [params_name $at_supply $temp]
+                : [params_name $at_supply $temp $start]}]
+            lassign [convert $vvp $path $long_cycles] count
+            dict lappend counts [list $at_supply $temp] $count
+        }
     }
-    set table [model::trimmed $counts $word $long_cycles]
+    set words [lmap count $trims { lewt::trim_word [expr {double($count) / $long_cycles}] }]
+    set offsets [lmap count $trims { lewt::trim_offset [expr {double($count) / $long_cycles}] }]
+    set table [model::trimmed_worst $counts $words $long_cycles]
+    set table_exact [model::trimmed_worst $counts $offsets $long_cycles]
     model::write_table [file join $dir model_4096.txt] $table
     lassign [model::worst $table 4] worst_supply worst_temp worst_count worst_reading worst_error
+    lassign [model::worst $table_exact 4] exact_supply exact_temp exact_count exact_reading exact_error
+
+    # DC ratio of the same sweeps under both trims, for comparison
+    set dc_rows {}
+    foreach candidate $model::supplies {
+        foreach row $sweep($candidate) { lappend dc_rows [list $candidate {*}[lrange $row 0 1]] }
+    }
+    set mu_trim [lewt::at_temp $sweep($trim_supply) $trim_temp]
+    set dc_word [model::worst [model::trimmed_ratio $dc_rows [lewt::trim_word $mu_trim]] 4]
+    set dc_exact [model::worst [model::trimmed_ratio $dc_rows [lewt::trim_offset $mu_trim]] 4]
 
     # figures
     puts [format "dc ratio at %s C, %s V: %.6f (I_TEMP %.4g A, I_VBE %.4g A)" \
@@ -344,6 +393,12 @@ proc bench::main {} {
     }
     puts [format "worst 4096-cycle error at %s C, %s V: count %d reads %.3f C" \
         $worst_temp $worst_supply $worst_count $worst_reading]
+    puts [format "worst 4096-cycle error after an exact trim at %s C, %s V: count %d reads %.3f C" \
+        $exact_temp $exact_supply $exact_count $exact_reading]
+    puts [format "trim counts at %s C, %s V: %d with start 0, %d with start 1" \
+        $trim_temp $trim_supply {*}$trims]
+    puts [format "largest trajectory difference at edge %d; decisions differing within the unresolved band %+.2f to %+.2f mV: %d" \
+        $trajectory_edge {*}[lmap value $band {expr {1e3 * $value}}] $decisions_unresolved]
     puts [format "q_run_start_fc = %.4f" [expr {1e15 * $q_run_start}]]
     puts [format "vg_offset_mv = %.4f" [expr {1e3 * $vg_offset}]]
     puts [format "cmp_offset_mv = %.4f" [expr {1e3 * $cmp_offset}]]
@@ -360,8 +415,14 @@ proc bench::main {} {
     puts "start_bit = $start_bit"
     puts "end_bit_transistor = [lindex $bits end]"
     puts "end_bit_model = [lindex $latches end]"
-    puts "trim_word = $word"
+    puts [format "trajectory_mv = %.3f" [expr {1e3 * abs($trajectory)}]]
+    puts "decisions_differing = $decisions_resolved"
+    puts "trim_word_start0 = [lindex $words 0]"
+    puts "trim_word_start1 = [lindex $words 1]"
     puts [format "inaccuracy_4096_c = %.4f" [expr {abs($worst_error)}]]
+    puts [format "inaccuracy_4096_exact_trim_c = %.4f" [expr {abs($exact_error)}]]
+    puts [format "dc_inaccuracy_c = %.4f" [expr {abs([lindex $dc_word 4])}]]
+    puts [format "dc_inaccuracy_exact_trim_c = %.4f" [expr {abs([lindex $dc_exact 4])}]]
 }
 
 if {[catch {bench::main} message]} {

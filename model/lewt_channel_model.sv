@@ -140,6 +140,7 @@ module lewt_channel_model (
     real     period = 0.0;      // last clock period, s
     realtime last_edge = -1.0;
     logic    latch = 1'b0;      // comparator SR latch
+    logic    decision = 1'b0;   // comparator's last decision at a clock edge
 
     // Levels over the high clock phase, after the edge's own changes, name
     // what the period did: steered or not, with which bit, after which bit.
@@ -205,7 +206,10 @@ module lewt_channel_model (
         else if (steered)
             v_int += period_charge() / c_int;
 
-        if (powered && en && run) decide(out_minus_vcm() < cmp_offset);
+        if (powered && en && run) begin
+            decision = out_minus_vcm() < cmp_offset;
+            decide(decision);
+        end
     end
 
     // The comparator clock is clk gated by run, so it also rises when run

@@ -67,11 +67,51 @@ module lewt_model_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Followed bits
+    // -------------------------------------------------------------------------
+    // +follow=BITS holds one 0 or 1 for each period, the first period first.
+    // The SR latch is forced to these bits at the model's own bit delay, so
+    // that the model integrates another run's bit sequence. The model's own
+    // decisions are still taken and printed.
+    string follow_bits = "";
+    bit    follow = 1'b0;
+    logic  followed = 1'b0;
+    int    follow_edge = 0;
+
+    initial
+        if ($value$plusargs("follow=%s", follow_bits)) begin
+            if (follow_bits.len() != N)
+                $fatal(1, "lewt_model_tb: %0d bits to follow, expected %0d", follow_bits.len(), N);
+            for (int k = 0; k < N; k++)
+                if (follow_bits[k] != "0" && follow_bits[k] != "1")
+                    $fatal(1, "lewt_model_tb: bit %0d to follow is not 0 or 1", k);
+            follow = 1'b1;
+            force channel.latch = followed;
+        end
+
+    task automatic follow_bit(input int index);
+        #(channel.t_bit * 1e9);
+        followed = follow_bits[index] == "1";
+    endtask
+
+    always @(posedge run)
+        if (follow) follow_bit(0);
+
+    always @(posedge clk)
+        if (follow && run) begin
+            follow_edge++;
+            if (follow_edge < N) fork follow_bit(follow_edge); join_none
+        end
+
+    always @(negedge run) followed = 1'b0;
+
+    // -------------------------------------------------------------------------
     // Decision edges
     // -------------------------------------------------------------------------
     // run is read before the logic's own update at the edge, so edges 1 to N
     // after run rises are listed. The model's state is printed 1 ns later,
-    // after it has taken the charge of the period just ended.
+    // after it has taken the charge of the period just ended, with the bit
+    // that steered that period and the model's own decision at the edge.
     bit trace = 1'b0;
     int edge_count = 0;
 
@@ -79,7 +119,8 @@ module lewt_model_tb;
         if (run) begin
             edge_count++;
             if (trace)
-                #1 $display("edge %0d %.9e %0d", edge_count, channel.v_int, channel.bit_steering);
+                #1 $display("edge %0d %.9e %0d %0d", edge_count, channel.v_int, channel.bit_steering,
+                    channel.decision);
         end
 
     // -------------------------------------------------------------------------

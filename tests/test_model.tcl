@@ -27,22 +27,27 @@ proc rounded {values {digits 4}} {
 # The first-order loop as the model runs it, in Tcl: period 1 carries
 # start_bit with the start charge, then each edge decides on v_int, vg_offset
 # and the tracking error of the period just ended. Returns {ones v_int
-# latches extra}, with the ones of periods 2 to cycles, the model's state
-# after each of edges 1 to cycles, the decisions of edges 1 to cycles - 1
-# and the charge beyond the steady currents of periods 2 to cycles.
-proc reference_loop {p cycles} {
+# latches extra decisions}, with the ones of periods 2 to cycles, the model's
+# state after each of edges 1 to cycles, the bits that steered periods 2 to
+# cycles, the charge beyond the steady currents of periods 2 to cycles and
+# the decisions of edges 1 to cycles - 1. Bits given to follow steer the
+# periods in place of the decisions, the first of them period 1.
+proc reference_loop {p cycles {follow {}}} {
     dict with p {}
     set period 1e-6
-    set previous [expr {int($start_bit)}]
+    set previous [expr {$follow eq {} ? int($start_bit) : [lindex $follow 0]}]
     set first [expr {$previous ? $i_vbe * $period + $q1_extra : -$i_temp * $period + $q0_extra}]
     set v [expr {($first + $q_run_start) / $c_int}]
     set states [list $v]
     set latches {}
+    set decisions {}
     set ones 0
     set extra 0.0
     for {set k 1} {$k < $cycles} {incr k} {
         set current [expr {$previous ? -$i_vbe : $i_temp}]
         set bit [expr {$v * $gain / (1.0 + $gain) + $vg_offset + $r_track * $current < $cmp_offset}]
+        lappend decisions $bit
+        if {$follow ne {}} { set bit [lindex $follow $k] }
         lappend latches $bit
         set charge [expr {$bit ? $q1_extra : $q0_extra}]
         if {!$previous && $bit} { set charge [expr {$charge + $q01}] }
@@ -54,7 +59,7 @@ proc reference_loop {p cycles} {
         incr ones $bit
         set previous $bit
     }
-    return [list $ones $states $latches $extra]
+    return [list $ones $states $latches $extra $decisions]
 }
 
 set ideal_params {
@@ -184,9 +189,10 @@ test model-1.14 {parameter file as written} -body {
 } -result 1
 
 test model-1.15 {count and states from the model run's output} -body {
-    lassign [model::read_conversion [read_text [file join $cases model conversion_ok.txt]] 4] count v_int latches
-    list $count [rounded $v_int 2] $latches
-} -result {3 {-0.16 -0.03 0.13 -0.01} {1 1 0 1}}
+    lassign [model::read_conversion [read_text [file join $cases model conversion_ok.txt]] 4] \
+        count v_int latches decisions
+    list $count [rounded $v_int 2] $latches $decisions
+} -result {3 {-0.16 -0.03 0.13 -0.01} {1 1 0 1} {1 0 1 0}}
 
 test model-1.16 {model in Icarus against the loop in Tcl} -body {
     set vvp [file join $work model_128.vvp]
@@ -197,16 +203,84 @@ test model-1.16 {model in Icarus against the loop in Tcl} -body {
     foreach {name p} [list ideal $ideal_params charged $charged_params] {
         set path [file join $work $name.txt]
         model::write_params $path {} $p
-        lassign [model::read_conversion [exec vvp -n $vvp +lewt_params=$path +edges] 128] count v_int latches
+        lassign [model::read_conversion [exec vvp -n $vvp +lewt_params=$path +edges] 128] \
+            count v_int latches decisions
         lassign [reference_loop $p 128] ones states expected_latches
         set worst 0.0
         foreach a $v_int b $states { set worst [expr {max($worst, abs($a - $b))}] }
         set ones [expr {$ones + int([dict get $p start_bit])}]
         lappend out [expr {$count == $ones}] [expr {[lrange $latches 1 end] eq $expected_latches}] \
-            [expr {$worst < 1e-9}]
+            [expr {[lrange $decisions 0 end-1] eq $expected_latches}] [expr {$worst < 1e-9}]
     }
     set out
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
+
+test model-1.17 {model in Icarus following given bits} -body {
+    set vvp [file join $work model_128.vvp]
+    set path [file join $work charged.txt]
+    model::write_params $path {} $charged_params
+
+    # the loop's own bits with every seventh turned over, and the first
+    lassign [reference_loop $charged_params 128] ones states own
+    set follow [linsert $own 0 [expr {![dict get $charged_params start_bit]}]]
+    for {set k 3} {$k < 128} {incr k 7} { lset follow $k [expr {![lindex $follow $k]}] }
+
+    set output [exec vvp -n $vvp +lewt_params=$path +edges +follow=[model::follow_string $follow]]
+    lassign [model::read_conversion $output 128] count v_int latches decisions
+    lassign [reference_loop $charged_params 128 $follow] ones states expected_latches extra expected_decisions
+    set worst 0.0
+    foreach a $v_int b $states { set worst [expr {max($worst, abs($a - $b))}] }
+    list [expr {$count == [tcl::mathop::+ {*}$follow]}] [expr {$latches eq $follow}] \
+        [expr {[lrange $decisions 0 end-1] eq $expected_decisions}] [expr {$decisions ne [lrange $follow 1 end]}] \
+        [expr {$worst < 1e-9}]
+} -result {1 1 1 1 1}
+
+test model-1.18 {largest state difference over the window, either sign} -body {
+    set v_tr    {0.0 0.010 0.020 -0.030 0.040 0.050}
+    set larger  {0.500 0.021 -0.0315 0.0380 0.050}
+    set smaller {0.500 0.019 -0.0285 0.0420 0.050}
+    list [rounded [model::trajectory_difference $v_tr $larger 2 5]] \
+        [rounded [model::trajectory_difference $v_tr $smaller 2 5]] \
+        [rounded [model::trajectory_difference $v_tr $larger 2 2]] \
+        [rounded [model::trajectory_difference $v_tr $larger 1 5]]
+} -result {{-0.0020 4.0000} {0.0020 4.0000} {0.0010 2.0000} {0.4900 1.0000}}
+
+test model-1.19 {band of unresolved decisions} -body {
+    list [rounded [model::unresolved_band {0.0034 0.0008 -0.02 0.02} {1 0 1 0} 0.0]] \
+        [rounded [model::unresolved_band {0.0008 0.0034 0.02 -0.02} {0 1 0 1} 0.0]] \
+        [rounded [model::unresolved_band {-0.004 0.003 -0.02 0.02} {1 0 1 0} 0.001]] \
+        [rounded [model::unresolved_band {-0.004 0.003 -0.02 0.02} {1 0 1 0} -0.006]]
+} -result {{0.0000 0.0034} {0.0000 0.0034} {-0.0040 0.0030} {-0.0060 0.0030}}
+
+test model-1.20 {differing decisions inside and outside the band} -body {
+    # edges 1 to 5, the model's state 1 mV off at edge 4 only
+    set bits  {0 1 0 1 1 0}
+    set xs    {0.0 -0.020 0.0015 -0.0002 -0.0008 0.030}
+    set v_tr  {0.0 0.1 0.2 0.3 0.4 0.5 0.6}
+    set v_m   {0.1 0.2 0.3 0.401 0.5 0.6}
+    set band  {0.0 0.0034}
+    list [model::differing_decisions $bits $xs $v_tr {1 0 1 1 0 0} $v_m $band 1 5] \
+        [model::differing_decisions $bits $xs $v_tr {1 1 1 1 0 0} $v_m $band 1 5] \
+        [model::differing_decisions $bits $xs $v_tr {1 0 0 0 0 0} $v_m $band 1 5] \
+        [model::differing_decisions $bits $xs $v_tr {0 0 1 1 1 0} $v_m $band 1 5] \
+        [model::differing_decisions $bits $xs $v_tr {1 0 0 0 0 0} $v_m $band 4 4]
+} -result {{0 0} {0 1} {1 1} {2 0} {0 1}}
+
+test model-1.21 {exact trim offset and readings} -body {
+    set offset [lewt::trim_offset [expr {2100 / 4096.0}]]
+    set rows [model::trimmed {{1.8 27 2100} {1.8 -40 1700}} $offset 4096]
+    list [format %.4f $offset] [lewt::trim_word [expr {2100 / 4096.0}]] {*}[lmap row $rows { rounded [lrange $row 3 4] }]
+} -result {9.4260 9 {27.0000 0.0000} {-35.9492 4.0508}}
+
+test model-1.22 {worst over starts and trim words, in either order} -body {
+    set a [model::trimmed_worst {{1.8 -40} {1700 1701} {1.8 85} {2450 2449}} {9 10} 4096]
+    set b [model::trimmed_worst {{1.8 -40} {1701 1700} {1.8 85} {2449 2450}} {10 9} 4096]
+    list [lmap row $a { rounded $row 3 }] [expr {$a eq $b}]
+} -result {{{1.800 -40.000 1701.000 -35.725 4.275} {1.800 85.000 2449.000 81.833 -3.167}} 1}
+
+test model-1.23 {DC ratios after a trim word} -body {
+    lmap row [model::trimmed_ratio {{1.8 27 0.512} {1.62 -40 0.406}} 9] { rounded $row 4 }
+} -result {{1.8000 27.0000 0.5120 26.6188 -0.3812} {1.6200 -40.0000 0.4060 -41.7088 -1.7088}}
 
 # ------------------------------------------------------------------------------
 # Inputs that must fail
@@ -242,11 +316,15 @@ test model-2.7 {model run that printed no count} -body {
 
 test model-2.8 {model run with a garbled edge line} -body {
     model::read_conversion [read_text [file join $cases model conversion_garbled.txt]] 4
-} -returnCodes error -result {garbled edge line 'edge 2 -3.O0e-02 1'}
+} -returnCodes error -result {garbled edge line 'edge 2 -3.O0e-02 1 0'}
 
 test model-2.9 {model run with an edge missing} -body {
     model::read_conversion [read_text [file join $cases model conversion_ok.txt]] 5
 } -returnCodes error -result {4 edges printed, 5 expected}
+
+test model-2.9a {model run in the edge format without decisions} -body {
+    model::read_conversion [read_text [file join $cases model conversion_short_edge.txt]] 2
+} -returnCodes error -result {garbled edge line 'edge 1 -1.600000000e-01 1'}
 
 test model-2.10 {model run with a count beyond its cycles} -body {
     model::read_conversion "count = 9" 4 0
@@ -318,13 +396,63 @@ test model-2.23 {bit that never changes inside run} -body {
     model::bit_delay {1e-6 2e-6 3e-6} {0.5e-6 3.5e-6} 1e-6 3e-6
 } -returnCodes error -result {the bit never changes inside run}
 
-# ------------------------------------------------------------------------------
-
-set failed $::tcltest::numTests(Failed)
 test model-2.24 {channel run values without half} -body {
     synthetic_run [variant model/channel channel_dc.txt {{text} {regsub -line {^half .*\n} $text {}}}]
 } -returnCodes error -match glob -result {no 'half' in *channel_dc.txt}
 
+test model-2.25 {state difference beyond the model's edges} -body {
+    model::trajectory_difference {0 0.1 0.2 0.3} {0.1 0.2} 2 3
+} -returnCodes error -result {4 transistor and 2 model states, edge 3 needed}
+
+test model-2.26 {garbled state} -body {
+    model::trajectory_difference {0 0.1 0.2 0.3} {0.1 0.2 O.3} 2 3
+} -returnCodes error -result {garbled state at edge 3 ('O.3', '0.3')}
+
+test model-2.27 {state difference over no edges} -body {
+    model::trajectory_difference {0 0.1 0.2 0.3} {0.1 0.2 0.3} 3 2
+} -returnCodes error -result {no edges from 3 to 2}
+
+test model-2.28 {decisions beyond the model's edges} -body {
+    model::differing_decisions {0 1 0 1} {0 0 0 0} {0 0 0 0 0} {1 0} {0 0} {0 0.003} 1 3
+} -returnCodes error -result {4 transistor and 2 model decisions, edge 3 needed}
+
+test model-2.29 {garbled decision} -body {
+    model::differing_decisions {0 1 0 1} {0 0 0 0} {0 0 0 0 0} {1 0 x} {0 0 0} {0 0.003} 1 3
+} -returnCodes error -result {garbled decision at edge 3 ('1', 'x')}
+
+test model-2.30 {garbled band} -body {
+    model::differing_decisions {0 1 0 1} {0 0 0 0} {0 0 0 0 0} {1 0 1} {0 0 0} {0.003 0} 1 3
+} -returnCodes error -result {garbled band '0.003 0'}
+
+test model-2.31 {band from decisions of one kind} -body {
+    model::unresolved_band {0.001 0.002} {1 1} 0.0
+} -returnCodes error -result {decisions of one kind only}
+
+test model-2.32 {bits to follow that are not bits} -body {
+    model::follow_string {0 1 2}
+} -returnCodes error -result {bit '2' is not 0 or 1}
+
+test model-2.33 {model told to follow too few bits} -body {
+    set path [file join $work charged.txt]
+    model::write_params $path {} $charged_params
+    exec vvp -n [file join $work model_128.vvp] +lewt_params=$path +follow=0101
+} -returnCodes error -match glob -result {*4 bits to follow, expected 128*}
+
+test model-2.34 {garbled count at a trim} -body {
+    model::trimmed {{1.8 27 21O0}} 9 4096
+} -returnCodes error -result {garbled count '21O0' at 27 C}
+
+test model-2.35 {worst over no trim word} -body {
+    model::trimmed_worst {{1.8 -40} {1700}} {} 4096
+} -returnCodes error -result {no trim word}
+
+test model-2.36 {garbled DC ratio} -body {
+    model::trimmed_ratio {{1.8 27 0.5x}} 9
+} -returnCodes error -result {garbled ratio '0.5x' at 27 C}
+
+# ------------------------------------------------------------------------------
+
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
 exit [expr {$failed > 0}]

@@ -136,12 +136,17 @@ proc lewt::reading {mu} {
 
 # Integer trim word that makes a 4096-cycle conversion read trim_temp at mu27.
 proc lewt::trim_word {mu27} {
+    return [expr {round([trim_offset $mu27])}]
+}
+
+# The same offset in counts, unrounded: an exact trim
+proc lewt::trim_offset {mu27} {
     variable scale_a
     variable scale_b
     variable trim_cycles
     variable trim_temp
     set ideal [expr {($trim_temp - $scale_b) / $scale_a}]
-    return [expr {round($trim_cycles * ($mu27 - $ideal))}]
+    return [expr {$trim_cycles * ($mu27 - $ideal)}]
 }
 
 # Temperature read from mu after the trim word is subtracted.

@@ -333,21 +333,25 @@ proc model::write_params {path comments values} {
 }
 
 # Count and edge states from the output of lewt_model_tb. Returns
-# {count v_int latches}, where v_int and latches list the model's state and
-# decision at edges 1 to cycles when the run printed them.
+# {count v_int latches decisions}. At each of edges 1 to cycles, when the run
+# printed them, v_int holds the model's state, latches the bit that steered
+# the period just ended and decisions the model's own decision at the edge.
 proc model::read_conversion {text cycles {edges 1}} {
     set count {}
     set v_int {}
     set latches {}
+    set decisions {}
     foreach line [split $text "\n"] {
-        if {[regexp {^edge (\S+) (\S+) (\S+)$} $line -> index value latch]} {
-            if {![string is integer -strict $index] || ![string is double -strict $value]
-                || $latch ni {0 1}} {
+        if {[regexp {^edge } $line]} {
+            if {![regexp {^edge (\S+) (\S+) (\S+) (\S+)$} $line -> index value latch decision]
+                || ![string is integer -strict $index] || ![string is double -strict $value]
+                || $latch ni {0 1} || $decision ni {0 1}} {
                 error "garbled edge line '$line'"
             }
             if {$index != [llength $v_int] + 1} { error "edge $index out of order" }
             lappend v_int $value
             lappend latches $latch
+            lappend decisions $decision
         } elseif {[regexp {^count = (.*)$} $line -> value]} {
             if {![string is integer -strict $value]} { error "garbled count line '$line'" }
             set count $value
@@ -358,16 +362,127 @@ proc model::read_conversion {text cycles {edges 1}} {
     if {$edges && [llength $v_int] != $cycles} {
         error "[llength $v_int] edges printed, $cycles expected"
     }
-    return [list $count $v_int $latches]
+    return [list $count $v_int $latches $decisions]
 }
 
-# Rows {vdd temp count} with reading and error after the trim word.
+# ------------------------------------------------------------------------------
+# Trajectory against the transistors
+# ------------------------------------------------------------------------------
+
+# Bits as the +follow string of lewt_model_tb
+proc model::follow_string {bits} {
+    foreach bit $bits {
+        if {$bit ni {0 1}} { error "bit '$bit' is not 0 or 1" }
+    }
+    join $bits ""
+}
+
+# Difference of the model's state from the transistors' over edges first to
+# last. v_tr lists the transistors' out - vg at edges 0 to cycles and v_model
+# the model's at edges 1 to cycles. Returns {difference edge} for the largest
+# magnitude, model less transistors.
+proc model::trajectory_difference {v_tr v_model first last} {
+    if {$first < 1 || $last < $first} { error "no edges from $first to $last" }
+    if {[llength $v_tr] <= $last || [llength $v_model] < $last} {
+        error "[llength $v_tr] transistor and [llength $v_model] model states, edge $last needed"
+    }
+    set worst {}
+    for {set k $first} {$k <= $last} {incr k} {
+        set a [lindex $v_model [expr {$k - 1}]]
+        set b [lindex $v_tr $k]
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "garbled state at edge $k ('$a', '$b')"
+        }
+        set difference [expr {$a - $b}]
+        if {$worst eq {} || abs($difference) > abs([lindex $worst 0])} {
+            set worst [list $difference $k]
+        }
+    }
+    return $worst
+}
+
+# Band of out - vcm over which the transistors' own decisions leave the
+# threshold unresolved: from the lowest 0 decision to the highest 1 decision
+# where they overlap, or across the gap between them, widened to take in the
+# model's threshold. Returns {low high}.
+proc model::unresolved_band {xs bits cmp_offset} {
+    lassign [comparator_offset $xs $bits] offset highest_one lowest_zero
+    list [tcl::mathfunc::min $highest_one $lowest_zero $cmp_offset] \
+        [tcl::mathfunc::max $highest_one $lowest_zero $cmp_offset]
+}
+
+# Decisions at edges first to last where the model differs from the
+# transistors, as {resolved unresolved}. bits and xs hold the transistors'
+# decision and out - vcm at edges 0 to cycles - 1, v_tr their out - vg at
+# edges 0 to cycles, and decisions and v_model the model's at edges 1 to
+# cycles. A differing decision is unresolved when the transistors' out - vcm
+# lies within the band widened by the two states' difference at that edge.
+proc model::differing_decisions {bits xs v_tr decisions v_model band first last} {
+    lassign $band low high
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low > $high} {
+        error "garbled band '$band'"
+    }
+    if {$first < 1 || $last < $first} { error "no edges from $first to $last" }
+    if {[llength $bits] <= $last || [llength $xs] <= $last || [llength $decisions] < $last} {
+        error "[llength $bits] transistor and [llength $decisions] model decisions, edge $last needed"
+    }
+    set resolved 0
+    set unresolved 0
+    for {set k $first} {$k <= $last} {incr k} {
+        set bit [lindex $bits $k]
+        set decision [lindex $decisions [expr {$k - 1}]]
+        if {$bit ni {0 1} || $decision ni {0 1}} { error "garbled decision at edge $k ('$bit', '$decision')" }
+        if {$bit == $decision} continue
+        set x [lindex $xs $k]
+        set margin [expr {abs([lindex $v_model [expr {$k - 1}]] - [lindex $v_tr $k])}]
+        if {$x >= $low - $margin && $x <= $high + $margin} {
+            incr unresolved
+        } else {
+            incr resolved
+        }
+    }
+    list $resolved $unresolved
+}
+
+# Rows {vdd temp count} with reading and error after the trim word, which
+# is fractional for an exact trim
 proc model::trimmed {rows word cycles} {
     set out {}
     foreach row $rows {
         lassign $row vdd temp count
+        if {![string is integer -strict $count]} { error "garbled count '$count' at $temp C" }
         set reading [lewt::trimmed_reading [expr {double($count) / $cycles}] $word]
         lappend out [list $vdd $temp $count $reading [expr {$reading - $temp}]]
+    }
+    return $out
+}
+
+# Rows {vdd temp count reading error} from a dict of {vdd temp} to the
+# counts of each start, after each of the trim words, keeping at each point
+# the count and word of the largest error
+proc model::trimmed_worst {counts words cycles} {
+    if {[llength $words] == 0} { error "no trim word" }
+    set out {}
+    dict for {point list} $counts {
+        if {[llength $point] != 2 || [llength $list] == 0} { error "garbled point '$point' with counts '$list'" }
+        set rows {}
+        foreach word $words {
+            lappend rows {*}[trimmed [lmap count $list { list {*}$point $count }] $word $cycles]
+        }
+        lappend out [worst $rows 4]
+    }
+    return $out
+}
+
+# Rows {vdd temp mu} of DC ratios as {vdd temp mu reading error} after the
+# trim word
+proc model::trimmed_ratio {rows word} {
+    set out {}
+    foreach row $rows {
+        lassign $row vdd temp mu
+        if {![string is double -strict $mu]} { error "garbled ratio '$mu' at $temp C" }
+        set reading [lewt::trimmed_reading $mu $word]
+        lappend out [list $vdd $temp $mu $reading [expr {$reading - $temp}]]
     }
     return $out
 }
