@@ -22,8 +22,8 @@ and the mirror bank are simulated from their capacitance-only extraction and
 lewt_integrator, lewt_comparator and lewt_power from their schematics with
 estimated wire loads. Figures taken from the CI run on a clean clone that
 the README names (section 2, Results) are marked CI. The other
-figures come from the runs of `make datasheet` listed below, each made by the
-command shown and kept in its folder.
+figures come from the runs listed below, D1 to D7 by `make datasheet`, each
+made by the command shown and kept in its folder.
 
 | Run | Command or method | Folder |
 |---|---|---|
@@ -34,6 +34,7 @@ command shown and kept in its folder.
 | D5 | `signoff sim signoff/lewt.toml transfer --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/transfer` | build/datasheet/transfer |
 | D6 | `signoff sim signoff/lewt.toml wakeup --corner tt --out build/datasheet/wakeup_tt` | build/datasheet/wakeup_tt |
 | D7 | `signoff sim signoff/lewt.toml model --corner C --out build/datasheet/model_C`, C = tt, ss_cold, ff_hot | build/datasheet/model_C |
+| D8 | `signoff sim signoff/lewt.toml model --corner C --at temp=27 --out build/runs/model_C`, C = tt, ss_cold, ff_hot, outside `make datasheet` | build/runs/model_C |
 
 The tables that the plots draw are written to build/datasheet/tables by
 doc/plots/datasheet.sh.
@@ -119,9 +120,12 @@ condition is given. A worst value names the corner where it occurs.
 | Bias loop phase margin | both loops of the bias core | 50.9 deg (ff_hot) | 45 deg | extracted | CI |
 | Charge per steering transition | mirror bank alone | 1.90 fC (ff_hot) | 2 fC (project row) | extracted bank | CI |
 | Temperature noise, one 4096-cycle conversion | tt, 27 C, estimate | 0.077 C rms | | extracted, .noise | D4 |
-| Model minus transistor count, 128 cycles | 27 C, every corner | 0 count | ±2 count | model and extracted | D7 |
-| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.003 count (tt) | ±0.05 count (project row) | model and extracted | D7 |
-| 4096-cycle model inaccuracy after trim | -40 to 85 C, 1.62 to 1.98 V | 0.60 C (tt and ff_hot) | 2 C (stretch), 3.0 C | model | D7 |
+| Model minus transistor count, 128 cycles | 27 C, every corner | 0 count | ±2 count | model and extracted | D8 |
+| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.003 count (tt) | ±0.05 count (project row) | model and extracted | D8 |
+| Model minus transistor out - vg, bits followed | 27 C, every corner, edges 2 to 128 | 0.93 mV (tt) | 3.0 mV (project row) | model and extracted | D8 |
+| Model decisions differing outside the unresolved band | 27 C, every corner, edges 1 to 127 | 0 | 0 (project row) | model and extracted | D8 |
+| 4096-cycle model inaccuracy, trim word | -40 to 85 C, 1.62 to 1.98 V, either start | 0.60 C (tt and ff_hot) | 2 C (stretch), 3.0 C | model | D8 |
+| 4096-cycle model inaccuracy, exact trim | -40 to 85 C, 1.62 to 1.98 V, either start | 0.67 C (tt and ff_hot) | | model | D8 |
 | Logic testbench failures | RTL around the model, 25 conversions | 0 | 0 | RTL and model | CI |
 
 ## 5 Curves
@@ -312,18 +316,33 @@ rises, on the reset state, and that outcome is the parameter start_bit.
 
 The model bench takes every parameter at the corner it is given from
 transistor runs of the extracted core and bank and the schematic blocks.
-The parameters and their runs are listed below.
+The 4096-cycle conversions run at every 5 C from -40 to 85 C and at 1.62,
+1.8 and 1.98 V, so most parameters are carried from the point where they
+were measured to points where they were not. The parameters, their runs and
+what each is carried across are listed below.
 
-| Parameter | Run |
-|---|---|
-| i_temp, i_vbe | front-end sweep -40 to 85 C at 1.62, 1.8 and 1.98 V, which also sets the transfer runs' balance current |
-| q0_extra, q1_extra, q01, q10, c_int | transfer circuit without its front-end copy at -40, 27 and 85 C at the corner's supply, quadratic in temperature |
-| q_run_start, start_bit, vg_offset, gain, r_track, t_bit | 128-cycle channel conversion at 27 C without the front-end copy, Gear integration at a 5 ns step |
-| cmp_offset | 0, no systematic comparator offset resolved from the channel run's decisions |
+| Parameter | Run | Carried across |
+|---|---|---|
+| i_temp, i_vbe | front-end sweep -40 to 85 C at 1.62, 1.8 and 1.98 V, which also sets the transfer runs' balance current | nothing, taken at every point |
+| q0_extra, q1_extra, q01, q10, c_int | transfer circuit without its front-end copy at -40, 27 and 85 C at the corner's supply, quadratic in temperature | supply |
+| q_run_start, vg_offset, gain, r_track, t_bit | 128-cycle channel conversion at 27 C and the corner's supply without the front-end copy, Gear integration at a 5 ns step | supply and temperature |
+| start_bit | the same channel conversion | supply and temperature, with both outcomes run in the 4096-cycle conversions |
+| cmp_offset | a default of 0, used because the channel run's 1 and 0 decisions overlap and resolve no offset | supply and temperature |
+
+cmp_offset is measured only when the channel run's highest 1 decision and
+lowest 0 decision leave a gap wholly on one side of zero. At tt and ff_hot
+the two kinds of decision overlap (by 2.6 and 3.0 mV of out - vcm), and at
+ss_cold the gap between them (-0.49 to +3.19 mV) holds zero, so at every
+corner the model runs with the default threshold of zero. start_bit is the comparator's
+decision on a reset state that lies within a fraction of a millivolt of the
+threshold, and no transistor run can give it at another temperature.
+The 128-cycle comparison therefore starts from the channel run's own
+outcome, and the 4096-cycle figure is the worse of the two outcomes at the
+trim point and at every point of the grid.
 
 At tt and 27 C the model's transition charges are -81.8 and +81.6 fC and its
 steady charges lie within 0.2 fC of I T. The figures of the model bench are
-listed below (run D7).
+listed below (run D8).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -331,23 +350,61 @@ listed below (run D7).
 | model count from the same start | 66 | 66 | 66 |
 | transistor balance (count) | +0.024 | +0.012 | +0.025 |
 | model balance (count) | +0.027 | +0.012 | +0.027 |
+| trajectory difference, model following the transistors' bits | 0.93 mV | 0.49 mV | 0.57 mV |
+| differing decisions outside the unresolved band | 0 | 0 | 0 |
+| unresolved band of out - vcm | 0 to +3.40 mV | -0.49 to +3.19 mV | -3.41 to 0 mV |
 | bit delay t_bit | 74 ns | 105 ns | 56 ns |
 | tracking r_track | 26.2 kOhm | 29.7 kOhm | 22.6 kOhm |
 | amplifier gain | 4849 | 4801 | 4451 |
-| 4096-cycle inaccuracy after trim | 0.60 C | 0.49 C | 0.60 C |
+| 4096-cycle inaccuracy, trim word | 0.60 C | 0.49 C | 0.60 C |
+| 4096-cycle inaccuracy, exact trim | 0.67 C | 0.56 C | 0.67 C |
+| DC ratio inaccuracy of the same sweeps, trim word | 0.58 C | 0.57 C | 0.77 C |
+| DC ratio inaccuracy of the same sweeps, exact trim | 0.65 C | 0.52 C | 0.77 C |
 
 The balance is the ones of periods 2 to 128 less 127 times the DC ratio,
 less the charge left on C_int in units of one full step, with each end of
-the window moved on to the moment the steering switches. The 4096-cycle
-conversions run every 5 C from -40 to 85 C at 1.62, 1.8 and 1.98 V, with one
-trim word taken at 27 C and 1.8 V of the same corner. Their error is plotted
-below. The largest errors lie at -40 C and 1.62 V at tt and ff_hot and at
-85 C at ss_cold.
+the window moved on to the moment the steering switches.
+
+The trajectory is compared with the model's SR latch forced to the
+transistors' bits, so that both integrate the same sequence. A free-running
+model parts from the transistors wherever one decision falls within a
+fraction of a millivolt of the threshold, and the two sequences then differ
+by a full step for a dozen periods. The trajectory figure is the largest
+difference of out - vg over edges 2 to 128. The transistor run resolves
+the comparator's threshold only to its unresolved band, the range of out -
+vcm from the lowest 0 decision to the highest 1 decision (or across the gap
+between them), taken out to the model's threshold of zero. The limit of
+3.0 mV lies under the narrowest band of the three corners (3.40 mV at tt),
+so a model state within it of the transistors' decides every bit that the
+run decides clearly. One missing transition charge is 75 to 99 fC, 27 to
+29 mV on C_int. A decision is counted as differing only where the
+transistors' out - vcm lies outside the band, widened by the difference of
+the two states at that edge.
+
+The 4096-cycle conversions use one trim at 27 C and 1.8 V of the same
+corner. The trim word is the integer offset that the logic subtracts, and
+the exact trim subtracts the unrounded offset of the 27 C count. Their
+error is plotted below with the trim word. The largest errors lie at -40 C
+and 1.62 V at tt and ff_hot and at 85 C at ss_cold.
+
+The model's figure at ff_hot sits 0.16 C under the DC figure of section 4,
+although the model converts the same front end. A single 4096-cycle
+conversion reads its ratio only to one count (0.157 C), and its count lies 0
+to 1.3 counts above 4096 times the DC ratio, depending on the charge left on
+C_int at the end. At ff_hot the trim point's count lies 0.39 count above its
+DC value and the count at -40 C and 1.62 V 1.04 counts above, which lifts
+the worst error from -0.77 C to -0.67 C. Rounding the trim offset of 2.43
+counts to the word 2 lifts it by a further 0.07 C, to -0.60 C. At tt and
+with an exact trim at ss_cold the model's figure sits above the DC figure
+instead, by up to 0.04 C. The difference is quantization of the count and
+of the trim, and the transfer error of section 5.3 (0.06 C at most) is
+smaller than either.
 
 ![4096-cycle model error](plots/model_error.png)
 
 Source: real-number model with parameters from the extracted front end and
-the schematic blocks, run D7.
+the schematic blocks, run D7 (the measured start only, whose figures equal
+those of run D8).
 
 ## 8 Layout
 
@@ -374,9 +431,11 @@ The items below are not covered by any simulation behind this datasheet.
   capacitance only, without wire resistance.
 - 4096-cycle conversions on transistors. The transistor benches convert 128
   cycles, and 4096-cycle conversions run on the real-number model only. The
-  model's transfer charges are taken at the corner's own supply and carried
-  to the other two supplies unchanged, and its start, gain and tracking
-  terms are taken at 27 C and carried to every temperature.
+  model's transfer charges and C_int are taken at the corner's own supply
+  and carried to the other two supplies unchanged. q_run_start, vg_offset,
+  gain, r_track and t_bit are taken at 27 C and the corner's supply and
+  carried to every temperature and supply, cmp_offset is a default of zero,
+  and start_bit is run with both outcomes (section 7).
 - The transfer error between the three simulated temperatures.
 - Mismatch away from tt. The mismatch samples run at tt alone, their sigma
   is taken at 1.8 V, and they hold the front end only (bias core, mirror
