@@ -11,7 +11,7 @@ LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layout pictures demo crossings datasheet test check clean
+.PHONY: all build netlists layout pictures demo crossings long-conversions datasheet test check clean
 
 all: demo
 
@@ -61,6 +61,23 @@ demo: build
 
 crossings: build
 	signoff/crossings/run.sh
+
+# ------------------------------------------------------------------------------
+# 4096-cycle conversions, outside CI, into doc/long_conversions.md
+# ------------------------------------------------------------------------------
+
+# about 75 minutes a run at Gear 5 ns and 45 minutes at 20 ns, one core each;
+# CYCLES shortens the runs, as in make long-conversions CYCLES=1024 JOBS=4
+JOBS   ?= 4
+CYCLES ?= 4096
+
+long-conversions: build build/ctl_4096.vvp
+	JOBS=$(JOBS) CYCLES=$(CYCLES) signoff/long/run.sh
+
+# the logic at full length, with the bench's bit log beside it
+build/ctl_4096.vvp: rtl/lewt_control.sv benches/long_monitor.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -P lewt_control.N=4096 -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Datasheet curves, outside CI, into doc/plots

@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------------
+# test_long_conversion.tcl  edges, balance and table of long conversions
+# ------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root benches post long_conversion.tcl]
+source $script
+
+source [file join $root tests helpers.tcl]
+set scratch [scratch_folder long_conversion]
+set cases [file join $root tests cases long]
+
+# ------------------------------------------------------------------------------
+# Synthetic run
+# ------------------------------------------------------------------------------
+
+# wrdata rows {time clk run bit out vg} of a 1 MHz clock rising at 0.5 us
+# plus whole microseconds. run rises 3 ns after the edge at 2.5 us. The bit
+# of each period moves 75 ns after its rising edge, and v_int (out - vg)
+# steps by steps(k) across edge k, with vg held at 0.6 V.
+proc synthetic_wave {path bits steps {vdd 1.8}} {
+    set rows {}
+    set v_int 0.1
+    set k 0
+    set bit 0
+    set start 2.5e-6
+    lappend rows [list 0.0 0.0 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+    for {set cycle 0} {$cycle < 2} {incr cycle} {
+        set edge [expr {0.5e-6 + $cycle * 1e-6}]
+        lappend rows [list [expr {$edge - 1e-9}] 0.0 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 1e-9}] $vdd 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 499e-9}] $vdd 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 501e-9}] 0.0 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+    }
+    foreach next $bits step $steps {
+        set edge [expr {$start + $k * 1e-6}]
+        set run [expr {$next eq {} ? 0.0 : $vdd}]
+        lappend rows [list [expr {$edge - 10e-9}] 0.0 [expr {$k ? $run : 0.0}] [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge - 1e-9}] 0.0 [expr {$k ? $run : 0.0}] [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        set v_int [expr {$v_int + $step}]
+        lappend rows [list [expr {$edge + 1e-9}] $vdd [expr {$k ? $run : 0.0}] [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 5e-9}] $vdd $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        if {$next ne {}} { set bit $next }
+        lappend rows [list [expr {$edge + 76e-9}] $vdd $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 499e-9}] $vdd $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 501e-9}] 0.0 $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        incr k
+    }
+    write_text $path [join [lmap row $rows {join $row " "}] "\n"]\n
+    return [expr {$start + 3e-9}]
+}
+
+# Edge data as measure reads it
+proc edge_data {v_int bits} {
+    set edges {}
+    for {set k 0} {$k < [llength $v_int]} {incr k} { lappend edges [expr {2.5e-6 + $k * 1e-6}] }
+    dict create edges $edges v_int $v_int bits $bits
+}
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+test edges-known {bits and v_int read at each rising edge of run} -body {
+    set path [file join $scratch wave.txt]
+    set run_start [synthetic_wave $path {1 0 1 1 {}} {0 0.01 -0.02 0.03 0.04 0}]
+    set data [long::edges $path 0.9 $run_start]
+    list [dict get $data bits] [lmap v [dict get $data v_int] {format %.3f $v}] \
+        [format %.4g [lindex [dict get $data edges] 0]]
+} -result {{1 0 1 1} {0.100 0.100 0.110 0.090 0.120 0.160} 2.5e-06}
+
+test edges-bit-off-rail {a bit between the rails fails} -body {
+    set path [file join $scratch wave_mid.txt]
+    set run_start [synthetic_wave $path {1 0.5 1 {}} {0 0 0 0}]
+    long::edges $path 0.9 $run_start
+} -returnCodes error -match glob -result {bit at * is not at a rail}
+
+test edges-missing {a missing table fails} -body {
+    long::edges [file join $scratch none.txt] 0.9 2.5e-6
+} -returnCodes error -match glob -result {missing data file *}
+
+test edges-garbled {a garbled table fails} -body {
+    long::edges [file join $cases wave_garbled.txt] 0.9 2.5e-6
+} -returnCodes error -match glob -result {garbled field 'nan' *}
+
+test edges-short-row {a short row fails} -body {
+    long::edges [file join $cases wave_short_row.txt] 0.9 2.5e-6
+} -returnCodes error -match glob -result {row of 5 fields, 6 expected*}
+
+# ------------------------------------------------------------------------------
+# Edge file
+# ------------------------------------------------------------------------------
+
+test edges-file-round-trip {written edges read back the same} -body {
+    set path [file join $scratch edges.txt]
+    set data [edge_data {0.1 0.2 0.3 0.4} {1 0 1}]
+    long::write_edges $path $data
+    set back [long::read_edges $path]
+    list [dict get $back bits] [lmap v [dict get $back v_int] {format %.3f $v}]
+} -result {{1 0 1} {0.100 0.200 0.300 0.400}}
+
+test edges-file-garbled {a garbled edge file fails} -body {
+    long::read_edges [file join $cases edges_garbled.txt]
+} -returnCodes error -match glob -result {garbled line *}
+
+test edges-file-missing {a missing edge file fails} -body {
+    long::read_edges [file join $scratch none_edges.txt]
+} -returnCodes error -match glob -result {missing data file *}
+
+# ------------------------------------------------------------------------------
+# Balance
+# ------------------------------------------------------------------------------
+
+# 3.1 pF times 10 mV over 1 uA for 1 us is 0.031 count
+test balance-known {ones less periods times mu less the residue} -body {
+    set data [edge_data {0.0 0.0 0.0 0.0 0.0 0.01} {1 0 1 1 0}]
+    set result [long::balance $data 1 5 0.5 1e-6]
+    list [dict get $result ones] [dict get $result periods] \
+        [format %.4f [dict get $result residue]] [format %.4f [dict get $result balance]]
+} -result {2 4 0.0310 -0.0310}
+
+test balance-sign {a fall of v_int counts with the other sign} -body {
+    set data [edge_data {0.0 0.0 0.0 0.0 0.0 -0.01} {1 0 1 1 0}]
+    format %.4f [dict get [long::balance $data 1 5 0.25 1e-6] balance]
+} -result {1.0310}
+
+test balance-outside {a window past the run fails} -body {
+    long::balance [edge_data {0 0 0} {1 0}] 1 3 0.5 1e-6
+} -returnCodes error -match glob -result {window 1 to 3 is outside the run}
+
+test balance-ratio {a ratio outside 0 to 1 fails} -body {
+    long::balance [edge_data {0 0 0 0} {1 0 1}] 1 2 1.5 1e-6
+} -returnCodes error -match glob -result {balance needs *}
+
+# ------------------------------------------------------------------------------
+# Window end
+# ------------------------------------------------------------------------------
+
+# A window from edge 1 follows bit 0 (1), so it may end at edge 3 or 5.
+test window-nearest {the end with v_int nearest its start is taken} -body {
+    set data [edge_data {0.0 0.10 0.0 0.12 0.0 0.09 0.0} {1 0 1 0 1 0}]
+    long::window_end $data 1 5
+} -result 5
+
+test window-nearest-reversed {the same with the distances swapped} -body {
+    set data [edge_data {0.0 0.10 0.0 0.09 0.0 0.12 0.0} {1 0 1 0 1 0}]
+    long::window_end $data 1 5
+} -result 3
+
+test window-same-bit {an end on the other bit is never taken} -body {
+    set data [edge_data {0.0 0.10 0.10 0.0 0.0} {1 0 0 1}]
+    long::window_end $data 1 3
+} -result 4
+
+test window-none {no end on the starting bit fails} -body {
+    set data [edge_data {0.0 0.10 0.10 0.10} {1 0 0}]
+    long::window_end $data 1 2
+} -returnCodes error -match glob -result {no edge ends a window*}
+
+# ------------------------------------------------------------------------------
+# DC ratio
+# ------------------------------------------------------------------------------
+
+test ratio-known {mu and I_REF from the copy's currents} -body {
+    set path [file join $scratch ratio.txt]
+    write_text $path "i_temp 6e-07\ni_vbe -4e-07\n"
+    lmap value [long::ratio $path] {format %.4g $value}
+} -result {0.6 1e-06}
+
+test ratio-wrong-sign {currents of the wrong sign fail} -body {
+    set path [file join $scratch ratio_sign.txt]
+    write_text $path "i_temp -6e-07\ni_vbe 4e-07\n"
+    long::ratio $path
+} -returnCodes error -match glob -result {copy currents of the wrong sign*}
+
+test ratio-missing {a missing ratio file fails} -body {
+    long::ratio [file join $scratch none_ratio.txt]
+} -returnCodes error -match glob -result {missing data file *}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+proc run_folders {out} {
+    set ratio [file join $out tt_27 ratio spec long_ratio tt_temp_27.0]
+    write_text [file join $ratio long_ratio.txt] "i_temp 5e-07\ni_vbe -5e-07\n"
+    set done [file join $out tt_27 gear5_6 spec long_conversion tt_run]
+    file mkdir $done
+    long::write_edges [file join $done long_edges.txt] \
+        [edge_data {0.0 0.0 0.0 0.0 0.0 0.0 0.0} {1 1 0 1 0 1}]
+    set stopped [file join $out tt_27 trap20_6 spec long_conversion tt_run]
+    write_text [file join $stopped long_bits.txt] "1 1 1 1001\n2 0 1 2001\n3 1 2 3001\n"
+}
+
+test table-rows {a finished and a stopped run} -body {
+    set out [file join $scratch table]
+    run_folders $out
+    set text [long::table $out "make long-conversions"]
+    lmap row [split $text "\n"] { if {[string match "| tt *" $row]} { set row } else continue }
+} -result [list \
+    "| tt | 27 | 0.50000 | 2048.0 | Gear 5 ns, 6 | 6 |  |  | +409.60 |" \
+    "| tt | 27 | 0.50000 | 2048.0 | trap. 20 ns, 6 | 3 | | | stopped, 2 ones |"]
+
+test table-garbled-log {a garbled bit log fails} -body {
+    set out [file join $scratch table_garbled]
+    run_folders $out
+    write_text [file join $out tt_27 trap20_6 spec long_conversion tt_run long_bits.txt] "1 1 x 1001\n"
+    long::table $out "make long-conversions"
+} -returnCodes error -match glob -result {garbled line *}
+
+test table-no-ratio {a folder without its DC ratio fails} -body {
+    set out [file join $scratch table_no_ratio]
+    run_folders $out
+    file delete -force [file join $out tt_27 ratio]
+    long::table $out "make long-conversions"
+} -returnCodes error -match glob -result {no DC ratio run *}
+
+cleanupTests
+file delete -force $scratch
