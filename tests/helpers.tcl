@@ -51,3 +51,39 @@ proc variant {case file edit} {
     }
     return $folder
 }
+
+# wrdata rows {time clk run bit out vg} of a 1 MHz clock rising at 0.5 us
+# plus whole microseconds. run rises 3 ns after the edge at 2.5 us. The bit
+# of each period moves 75 ns after its rising edge, and v_int (out - vg)
+# steps by steps(k) across edge k, with vg held at 0.6 V.
+proc long_wave {path bits steps {vdd 1.8}} {
+    set rows {}
+    set v_int 0.1
+    set k 0
+    set bit 0
+    set start 2.5e-6
+    lappend rows [list 0.0 0.0 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+    for {set cycle 0} {$cycle < 2} {incr cycle} {
+        set edge [expr {0.5e-6 + $cycle * 1e-6}]
+        lappend rows [list [expr {$edge - 1e-9}] 0.0 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 1e-9}] $vdd 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 499e-9}] $vdd 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 501e-9}] 0.0 0.0 0.0 [expr {0.6 + $v_int}] 0.6]
+    }
+    foreach next $bits step $steps {
+        set edge [expr {$start + $k * 1e-6}]
+        set run [expr {$next eq {} ? 0.0 : $vdd}]
+        lappend rows [list [expr {$edge - 10e-9}] 0.0 [expr {$k ? $run : 0.0}] [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge - 1e-9}] 0.0 [expr {$k ? $run : 0.0}] [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        set v_int [expr {$v_int + $step}]
+        lappend rows [list [expr {$edge + 1e-9}] $vdd [expr {$k ? $run : 0.0}] [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 5e-9}] $vdd $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        if {$next ne {}} { set bit $next }
+        lappend rows [list [expr {$edge + 76e-9}] $vdd $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 499e-9}] $vdd $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        lappend rows [list [expr {$edge + 501e-9}] 0.0 $run [expr {$bit * $vdd}] [expr {0.6 + $v_int}] 0.6]
+        incr k
+    }
+    write_text $path [join [lmap row $rows {join $row " "}] "\n"]\n
+    return [expr {$start + 3e-9}]
+}

@@ -255,8 +255,12 @@ proc long::balance {data first last mu i_ref} {
 # DC ratio and I_REF from a long_ratio run
 proc long::ratio {path} {
     set values [lewt::read_values $path {i_temp i_vbe}]
-    set itemp [dict get $values i_temp]
-    set ivbe [dict get $values i_vbe]
+    ratio_of [dict get $values i_temp] [dict get $values i_vbe]
+}
+
+# The same from the copy's sense current with the bit low (I_TEMP, into its
+# virtual ground) and high (I_VBE, out of it)
+proc long::ratio_of {itemp ivbe} {
     if {$itemp <= 0 || $ivbe >= 0} {
         error [format "copy currents of the wrong sign (I_TEMP %.4g A, I_VBE %.4g A)" $itemp $ivbe]
     }
