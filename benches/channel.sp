@@ -2,6 +2,10 @@
 * ------------------------------------------------------------------------------
 * The DC ratio is read in this deck from a bench copy of the bias core and the
 * mirror bank, wired as in frontend_dc (include/ratio_copy.sp).
+* Gear integration at a 5 ns maximum step. The trapezoidal rule at 20 ns
+* moved the transition charges at tt and 27 C to -75.5 and +72.3 fC (-80.9 and
+* +80.6 fC at 5 ns), and the count ran about 0.14 count high in 128 cycles at
+* tt and 0.5 at ss_cold, growing with the length of the conversion.
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/include/conversion.sp
@@ -15,7 +19,8 @@
 .control
 set num_threads=1
 set wr_singlescale
-tran 20n 205u 0 20n
+option method=gear
+tran 5n 205u 0 5n
 
 * conversion window
 meas tran t_run  when v(run)=0.9 rise=1
