@@ -145,6 +145,56 @@ test ratio-missing {a missing ratio file fails} -body {
 } -returnCodes error -match glob -result {missing data file *}
 
 # ------------------------------------------------------------------------------
+# One run folder
+# ------------------------------------------------------------------------------
+
+# Figure lines of what measure prints. capture also takes the edge file's
+# lines, which go through puts.
+proc figure_lines {text} {
+    join [lsearch -all -inline -regexp [split $text "\n"] {^\w+ = }] "\n"
+}
+
+# A finished run of four periods: cycles is lowered to the run's length
+proc measured {name dc} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set run_start [long_wave [file join $folder long_wave.txt] {1 0 1 1 {}} {0 0 0 0 0 0}]
+    set values [dict merge [dict create result 3 ready 1.8 half 0.9 run_start $run_start cycles 4] $dc]
+    set text ""
+    dict for {key value} $values { append text "$key $value\n" }
+    write_text [file join $folder long_dc.txt] $text
+    return $folder
+}
+
+test measure-finished {count of a finished run equals its ones} -body {
+    set long::cycles 4
+    set folder [measured finished {}]
+    set text [capture long::measure $folder]
+    list [figure_lines $text] [file exists [file join $folder long_edges.txt]]
+} -cleanup { set long::cycles 4096 } -result [list "samples = 4\nones = 3\ncount = 3" 1]
+
+test measure-stopped {a run cut before the end gives no count} -body {
+    set long::cycles 4
+    figure_lines [capture long::measure [measured stopped {cycles 2}]]
+} -cleanup { set long::cycles 4096 } -result "samples = 4\nones = 3"
+
+test measure-result {a logic result other than the ones fails} -body {
+    set long::cycles 4
+    long::measure [measured result {result 2}]
+} -cleanup { set long::cycles 4096 } -returnCodes error -result {logic result 2 differs from the 3 ones on bit}
+
+test measure-ready {a finished run without ready fails} -body {
+    set long::cycles 4
+    long::measure [measured ready {ready 0.01}]
+} -cleanup { set long::cycles 4096 } -returnCodes error -result {ready never rose}
+
+test measure-missing {a missing dc file fails} -body {
+    set folder [measured missing {}]
+    file delete [file join $folder long_dc.txt]
+    long::measure $folder
+} -returnCodes error -match glob -result {missing data file*long_dc.txt}
+
+# ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
