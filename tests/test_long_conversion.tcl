@@ -218,6 +218,15 @@ test table-rows {a finished and a stopped run} -body {
     "| tt | 27 | 0.50000 | 2048.0 | Gear 5 ns, 6 | 6 |  |  | +409.60 |" \
     "| tt | 27 | 0.50000 | 2048.0 | trap. 20 ns, 6 | 3 | | | stopped, 2 ones |"]
 
+# bits 1 to 5 hold 3 ones against 2.5, and the run holds 4 ones in all
+test table-count {a run of the full length shows its count and excess} -body {
+    set long::cycles 6
+    set out [file join $scratch table_count]
+    run_folders $out
+    set text [long::table $out "make long-conversions"]
+    lsearch -inline [split $text "\n"] "| tt * Gear*"
+} -cleanup { set long::cycles 4096 } -result "| tt | 27 | 0.50000 | 3.0 | Gear 5 ns, 6 | 6 | 4 | +1.0 | +0.60 |"
+
 test table-garbled-log {a garbled bit log fails} -body {
     set out [file join $scratch table_garbled]
     run_folders $out

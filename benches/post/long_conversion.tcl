@@ -325,8 +325,8 @@ proc long::last_logged {path} {
 }
 
 # One conversion run: a dict of state (finished, stopped or missing),
-# samples, ones, and for a finished run the residue-corrected balance of the
-# longest window from edge 1
+# samples, ones of the whole run, and for a finished run the periods and
+# residue-corrected balance of the longest window from edge 1
 proc long::run_summary {folder mu i_ref} {
     set run [run_folder $folder long_conversion]
     if {$run eq {}} { return [dict create state missing] }
@@ -343,7 +343,7 @@ proc long::run_summary {folder mu i_ref} {
     foreach bit $bits { incr ones $bit }
     set last [window_end $data 1 [llength $bits]]
     set result [dict create state finished samples [llength $bits] ones $ones]
-    return [dict merge $result [balance $data 1 $last $mu $i_ref]]
+    return [dict merge [balance $data 1 $last $mu $i_ref] $result]
 }
 
 # Markdown table of every corner and temperature folder under out
