@@ -20,7 +20,7 @@ front-end copy's (long_ratio.sp).
 | Corner | Temp (C) | 4096 x DC ratio | Excess at 20 ns trap. (R24) | Count at 5 ns Gear | Excess | Run time |
 |---|---|---|---|---|---|---|
 | tt      | 27 | 2092.03 | +5.0  | 2093 | +1.0 | 65.5 min |
-| ss_cold | 27 | 2090.93 | +17.1 | 2091 | +0.1 | 65.5 min |
+| ss_cold | 27 | 2090.93 | +17.1 | 2091 | +0.1 | 65.8 min |
 | ff_hot  | 27 | 2092.93 | +9.1  | stopped at period 150 | | |
 
 The ff_hot run was stopped at period 150 of 4096 at 15:56, when it ran at
@@ -56,7 +56,7 @@ delta_mu) and the 20 ns excess of R24.
 | ss_cold | 85  | | +0.16 | +0.09 | +0.1  |
 | ff_hot  | -40 | | +1.24 | +0.87 | +0.6  |
 | ff_hot  | 27  | +8.02 | +0.63 | +0.78 | +9.1  |
-| ff_hot  | 85  | | | +0.59 | +7.4  |
+| ff_hot  | 85  | | +0.10 | +0.59 | +7.4  |
 
 At tt and 27 C the departure is even over the conversion at both steps. At
 5 ns each block of about 128 periods of the full run gives +0.013 to +0.019
@@ -169,13 +169,33 @@ checked.
 
 ## 5 Model and transfer bench against the long conversion
 
-The model with the committed tt parameters (rtl/tb/params, 4096 cycles in
-Icarus with model/lewt_model_tb.sv) counts 1664, 2093 and 2459 at -40, 27 and
-85 C. The 5 ns transistor conversion counts 2093 at 27 C, and the departures
-of section 2 give 1664.2 and 2458.4 at -40 and 85 C, so the model is within
-one count at all three. The model bench needs no change for this: its
-channel deck already runs at the 5 ns Gear step, and its transfer runs at
-2 ns. The transfer bench is within 0.55 count at every point run.
+The model bench was run once at each corner (`signoff sim signoff/lewt.toml
+model --corner C --samples 0 -j 1`, 308, 293 and 300 s), and its 4096-cycle
+model was run on the parameter files that it wrote at the corner's own supply
+(`vvp -n model_4096.vvp +lewt_params=params_V_T.txt` in the run folder, 27 C
+being outside its 5 C grid). The table compares it with the transistors: the
+count of the full 5 ns run where one exists, else 4096 times the DC ratio
+plus the 5 ns departure of section 2.
+
+| Corner | Temp (C) | Transistors, 5 ns | Model | Model less transistors |
+|---|---|---|---|---|
+| tt      | -40 | 1664.2 | 1664 | -0.2 |
+| tt      | 27  | 2093   | 2093 | 0    |
+| tt      | 85  | 2458.4 | 2459 | +0.6 |
+| ss_cold | -40 | 1663.3 | 1663 | -0.3 |
+| ss_cold | 27  | 2091   | 2091 | 0    |
+| ss_cold | 85  | 2457.1 | 2457 | -0.1 |
+| ff_hot  | -40 | 1664.6 | 1664 | -0.6 |
+| ff_hot  | 27  | 2093.6 | 2094 | +0.4 |
+| ff_hot  | 85  | 2459.7 | 2460 | +0.3 |
+
+The model is within one count at every point, and the transfer bench's
+prediction within 0.55 count (section 2). The committed tt parameters
+(rtl/tb/params) give the same tt counts, 1664, 2093 and 2459. Neither the
+model nor its bench needs a change for this: its channel deck already runs
+at the 5 ns Gear step and its transfer runs at 2 ns. The model bench runs also
+gave model_agreement 0 counts and model_balance +0.0029, +0.0002 and +0.0012
+count at tt, ss_cold and ff_hot.
 
 After the 27 C trim the 5 ns departures move a reading by at most 0.12 C
 (ss_cold, -40 C) over the range, against the -0.84 to -2.67 C that the 20 ns
