@@ -176,6 +176,13 @@ their Magic scripts, and `make pictures` redraws the layout pictures in doc/.
 against supply, sf and fs over temperature, passives against transistors) and
 rewrites doc/crossings.md. It takes about 20 minutes on 8 cores and is not
 part of `make check`.
+`make long-conversions` runs the channel's 4096-cycle conversion at tt,
+ss_cold and ff_hot at -40, 27 and 85 C, at the 5 ns Gear step and at the
+20 ns trapezoidal step, one ngspice run a job (JOBS, default 4), and rewrites
+doc/long_conversions.md with each count, 4096 times the DC ratio and the
+residue-corrected departure. A run takes about 65 minutes at 5 ns on a loaded
+machine, and CYCLES=400 gives the departure alone in about 9. It is not part
+of `make check`.
 `make datasheet` reruns the datasheet's curves (front end at the three
 corners, mismatch samples and one device group at a time, noise estimate,
 transfer, wake-up and the model bench) into build/datasheet and redraws the
