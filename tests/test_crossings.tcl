@@ -228,6 +228,8 @@ test crossings-4.10 {command line exits non-zero on a broken configuration} -bod
 } -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
+# the scratch files go before tcltest lists what was left behind
+foreach f [glob -nocomplain -directory $scratch *] { file delete -force $f }
 cleanupTests
 file delete -force $scratch
 exit [expr {$failed > 0}]

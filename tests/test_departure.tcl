@@ -102,5 +102,7 @@ test departure-short {a run cut short} -body {
     departure::measure $folder
 } -returnCodes error -match glob -result {* bits sampled in run, 128 expected}
 
+# the scratch files go before tcltest lists what was left behind
+foreach f [glob -nocomplain -directory $scratch *] { file delete -force $f }
 cleanupTests
 file delete -force $scratch

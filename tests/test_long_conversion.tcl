@@ -241,5 +241,7 @@ test table-no-ratio {a folder without its DC ratio fails} -body {
     long::table $out "make long-conversions"
 } -returnCodes error -match glob -result {no DC ratio run *}
 
+# the scratch files go before tcltest lists what was left behind
+foreach f [glob -nocomplain -directory $scratch *] { file delete -force $f }
 cleanupTests
 file delete -force $scratch

@@ -302,8 +302,150 @@ sum of -2.6 fC, and the balance moved by 0.12 count. At a 2 ns step they are
 -80.7 and +80.6 fC, against -81.8 and +81.6 fC from the transfer bench's
 forced patterns, so the transfer bench stands for the loop. The model bench
 runs the same conversion at 2 ns in its own deck, model_channel.sp (10.2). The
-channel bench keeps its 20 ns step for its ±2-count rows, so those rows carry
-an error of about 0.1 count from it.
+channel bench then kept its 20 ns step for its ±2-count rows; it runs at the
+5 ns Gear step now (12.3.1).
+
+Sections 8.5 to 8.10 take every figure from
+`signoff sim signoff/lewt.toml model --corner C --at temp=27 --out
+build/runs/model_C` (run D8 of the datasheet, C = tt, ss_cold, ff_hot), or from the same command run in a copy of the project with a
+planted fault applied, as each note says. The model bench's figures do not
+depend on the corner temperature, because its channel run is always at 27 C
+and its sweeps cover -40 to 85 C.
+
+### 8.5 A free-running model parts from the transistors on one decision
+
+The first comparison of trajectories ran the model free from the channel
+run's start, as model_agreement does. At tt the sound model differed from
+the transistors by 296.6 mV (edge 93) and in 32 bits. At edge 35 the
+transistors' out - vcm was +0.37 mV and they decided 1, while the model,
+0.25 mV lower in out - vg, decided 0. The two sequences then ran a full step
+apart for 16 periods, rejoined, and parted again at edge 80 (out - vcm
++3.40 mV). The model with q01 = q10 = 0 differed by 324.4 mV and in 19 bits,
+fewer than the sound model, so neither figure could tell the two apart.
+
+The fix is a second 128-cycle model run whose SR latch is forced to the
+transistors' bits (lewt_model_tb, +follow), so that both integrate the same
+sequence. The model still takes its own decisions, and the testbench
+prints them beside its state. Over edges 2 to 128 the sound model then
+stays within 0.93 mV of the transistors at tt, and the model without
+transition charges reaches 29.19 mV.
+
+### 8.6 Trajectory and decision rows
+
+model_trajectory holds the largest difference of out - vg over edges 2 to
+128 of the followed run to 3.0 mV. model_decisions counts the decisions at
+edges 1 to 127 where the model decides otherwise than the transistors while
+their out - vcm lies outside the unresolved band, widened by the two
+states' difference at that edge, and must count none.
+
+The bound comes from what the transistor run resolves. Its decisions leave
+the comparator's threshold unresolved over a band of out - vcm, from the
+lowest 0 decision to the highest 1 decision (or across the gap between
+them), taken out to the model's threshold of zero. A model state within
+that band of the transistors' decides every bit that the run decides
+clearly. The narrowest band of the three corners is 3.40 mV (tt), and the
+limit is set under it. One missing transition charge is 26.7 mV at tt,
+28.9 mV at ss_cold and 27.6 mV at ff_hot (q01 over C_int at 27 C).
+
+The figures of the sound model are listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trajectory_mv | 0.928 (edge 109) | 0.487 (edge 63) | 0.574 (edge 50) |
+| decisions_differing | 0 | 0 | 0 |
+| differing decisions inside the band | 2 | 0 | 1 |
+| unresolved band, mV | 0 to +3.40 | -0.49 to +3.19 | -3.41 to 0 |
+| 1 decisions up to, 0 decisions down to, mV | +3.40, +0.85 | -0.49, +3.19 | -0.39, -3.41 |
+| model_agreement, count | 0 | 0 | 0 |
+| model_balance, count | +0.0029 | +0.0002 | +0.0012 |
+
+At tt and ff_hot the 1 and 0 decisions overlap, which points to a
+threshold that follows the previous bit by about 3 mV. The model has one
+threshold, and cmp_offset stays at its default of zero at every corner.
+
+### 8.7 Planted fault: transition charges dropped
+
+tests/faults/transition_charges_dropped.patch writes q01 and q10 as zero in
+every parameter file (model::transfer_charges). In a copy of the project
+with the patch applied, the model bench gave the figures below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trajectory_mv (limit 3.0) | 29.186 | see section 8.9 | 31.453 |
+| decisions_differing | 0 | | 0 |
+| model_agreement, count | -1 | | -1 |
+| model_balance, count | -0.0115 | | -0.0130 |
+| model_inaccuracy, C | 0.446 | | 0.761 |
+
+Only model_trajectory fails. The decisions row widens its band by the
+state difference, so it leaves a wrong state to the trajectory row.
+
+### 8.8 start_bit and the exact trim
+
+start_bit is the comparator's decision on the reset state as run rises,
+within a fraction of a millivolt of the threshold, so a second channel run
+at -40 or 85 C would give one more sample of a near coin toss at about
+200 s of simulation. The bench instead runs every 4096-cycle conversion
+with both outcomes, at the trim point as well, and keeps the worst error.
+That costs 79 more Icarus runs, about 5 s. No figure moved: the trim count
+at 27 C and 1.8 V was the same with either start (2093 at tt and ff_hot,
+2092 at ss_cold), and inaccuracy_4096_c stayed 0.6034, 0.4918 and 0.6034 C
+at tt, ss_cold and ff_hot. The 128-cycle comparison still starts from the
+channel run's own outcome, like its reset state.
+
+The bench now also prints the figure after an exact trim (the unrounded
+offset of the 27 C count) and the DC figure of its own sweeps under both
+trims.
+
+| Figure, C | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| inaccuracy_4096_c, trim word | 0.6034 | 0.4918 | 0.6034 |
+| inaccuracy_4096_exact_trim_c | 0.6704 | 0.5588 | 0.6704 |
+| dc_inaccuracy_c, trim word | 0.5791 | 0.5667 | 0.7663 |
+| dc_inaccuracy_exact_trim_c | 0.6506 | 0.5211 | 0.7713 |
+
+At ff_hot the model sits 0.16 C under the DC figure. The count of a
+4096-cycle conversion lies about 0 to 1.3 counts above 4096 times the DC
+ratio, depending on the charge left on C_int. At ff_hot the trim count
+(2093) lies 0.39 count above, and the count at -40 C and 1.62 V (1663) 1.04
+counts above, which lifts the worst error from -0.77 to -0.67 C. Rounding
+the trim offset of 2.43 counts to the word 2 gives a further 0.07 C. At tt
+the model sits above the DC figure by 0.02 C under either trim.
+
+### 8.9 Latch fault
+
+tests/faults/latch_clear_ungated.patch was applied to a copy of the
+project and the model bench run at tt. The transition charges of its
+transfer runs are listed below, against the sound circuit at tt.
+
+| Temperature | q01, fC | q10, fC | pair sum, fC | sound pair sum, fC |
+|---|---|---|---|---|
+| -40 C | -67.960 | +24.645 | -43.315 | -0.307 |
+| 27 C | -81.747 | +30.635 | -51.113 | -0.192 |
+| 85 C | -92.288 | +36.872 | -55.416 | -0.110 |
+
+In the channel run at 27 C the same charges were -80.673 and +27.936 fC,
+with a spread of 8.091 fC within a kind (0.391 fC in the sound circuit),
+because each 1 to 0 change follows the comparator's decision time. The
+figures were model_inaccuracy 3.3915 C (limit 3.0 C, 3.39 C in the earlier
+record), model_inaccuracy_4096 3.3915 C (worst at 10 C and 1.8 V), exact
+trim 3.4585 C, model_agreement 0, model_balance -0.0002 count and
+model_trajectory 26.586 mV. The trajectory row fails as well, because the
+transfer runs' 1 to 0 charge is 2.7 fC above the loop's, and the followed
+state drifts by about 0.2 mV a period to 26.6 mV at edge 128. The balance
+row does not see it. The ss_cold value of model_inaccuracy (4.53 C in the
+earlier record) was not run again here.
+
+### 8.10 CI time
+
+The followed 128-cycle run and the second start of each 4096-cycle
+conversion add about 5 s of Icarus to each model bench run, about 60 s of
+one core over the 12 model bench runs of a CI run (six in the
+specification pass, three each for the two model faults). The new fault
+adds three model bench runs, each about 520 s of ngspice on one core (44 s
+of sweeps, three transfer runs of about 95 s and a channel run of about
+200 s, at most four at a time), so about 26 core-minutes and one model
+bench's wall time of about 3.5 minutes where the fault pass has the cores.
 
 ## 9 Mismatch against its budget
 
@@ -406,3 +548,340 @@ With the same 30 seeds, the trimmed sigma at -40 C is 0.626 C at tt, 0.676 C
 at ss_cold and 0.593 C at ff_hot, and at 85 C 0.505, 0.513 and 0.475 C
 (`signoff sim signoff/lewt.toml frontend_dc --corner C`, each corner alone).
 The worst, 0.676 C at ss_cold, meets 0.7 C with a margin of 3.5 percent.
+
+## 11 Wake-up at the high supply
+
+### 11.1 Failure
+
+From the enable edge at -40 C and 1.98 V with high-resistance,
+high-capacitance passives, the ratio took 57.35 us to settle at fs and
+56.2 us at ss, against the 50 us limit. Over the 40 combinations of process,
+supply, temperature and passives, 5 missed the limit and 10 exceeded the
+45 us target, all of them at 1.98 V with high passives. Of the 10 named
+crossings, 3 exceeded the target and ss_m40_198 also missed the limit. Every figure came from
+`signoff sim signoff/crossings/lewt_crossings.toml wakeup --corner C` on the
+extracted core and bank. The worst entries are listed below.
+
+| Corner | Process | VDDA (V) | Temperature (C) | Passives | Wake-up (us) |
+|---|---|---|---|---|---|
+| fs_m40_198_high | fs | 1.98 | -40 | high | 57.35 |
+| ss_m40_198_high | ss | 1.98 | -40 | high | 56.2 |
+| ss_p85_198_high | ss | 1.98 | 85 | high | 55.75 |
+| fs_p85_198_high | fs | 1.98 | 85 | high | 52.45 |
+| tt_m40_198_high | tt | 1.98 | -40 | high | 52.4 |
+| ss_m40_198 | ss | 1.98 | -40 | typical | 50.15 |
+| tt_p85_198_high | tt | 1.98 | 85 | high | 49.6 |
+| ff_m40_198_high | ff | 1.98 | -40 | high | 49.1 |
+| fs_27 | fs | 1.8 | 27 | typical | 48.45 |
+| sf_m40_198_high | sf | 1.98 | -40 | high | 48.25 |
+| sf_p85_198_high | sf | 1.98 | 85 | high | 46.7 |
+| ff_p85_198_high | ff | 1.98 | 85 | high | 46.35 |
+| ff_rc_high | ff | 1.98 | 85 | high | 46.35 |
+
+At the CI corners the row read 45.4 us at tt, 41.35 us at ss_cold and
+35.65 us at ff_hot (`signoff sim signoff/lewt.toml wakeup --corner C`).
+
+### 11.2 Cause
+
+A copy of the fs_m40_198_high deck, run outside the project with vbp, vbv,
+vcp, vbn, vcm, the compensation node vbvz, the amplifier nodes and the
+start-up nodes saved, shows that vbv settles last. The PTAT loop brings vbp
+within 10 mV of its final 0.770 V 15 us after the edge, and vcp and vbn
+follow within 16 us. vbv starts from VSSA, where power-down holds it, and
+reaches its final 0.739 V only 56 us after the edge.
+
+With vbv at VSSA, M4 and the bank's MV are fully on as soon as vcp comes
+down. I_VBE rises to about 2.8 uA against 0.52 uA in operation, node e goes
+to 1.94 V, and the return current pulls vcm down to about 0.11 V against
+0.64 V. The VBE amplifier is then driven to its limit and raises vbv at only
+about 15 mV/us, because its small tail current has to charge the six MOS
+capacitors behind RZ2 as well as the gates on vbv. I_VBE and vcm recover only
+as vbv arrives, and the ratio settles with them.
+
+The final vbv is VDDA less the source-gate voltage of M4, about 0.74 V at
+1.98 V and 0.38 V at 1.62 V (fs, -40 C, high passives). At the high supply
+the amplifier has twice as far to slew at the same rate, so the wake-up time
+grows with VDDA. Every combination over the target also has high passives.
+
+### 11.3 Attempts
+
+#### 11.3.1 vbv joined to vbp while off and while the injector runs
+
+vbv was pulled up to VDDA in power-down, as vbp is, and a transmission gate
+(L = 1 um, W = 0.42 um) joined it to vbp while en was low or the start-up
+injector was on. At wake vbv then fell with vbp. The worst wake-up over the
+50 crossing corners was 42.45 us (ss_p85_162_high), 27.45 us at
+fs_m40_198_high. The injector now had to pull about twice the capacitance
+down from VDDA, and at 1.62 V it took 23 us before it let go. This met the
+45 us target with only 2.5 us to spare and was not kept.
+
+#### 11.3.2 vbv joined to vbp by charge sharing at wake
+
+vbv stays at VSSA in power-down, and the transmission gate is driven by the
+injector's own kick line only. At the enable edge vbv (at VSSA) and vbp (at
+VDDA) share their charge through the gate, and both lines reach their
+operating range within about 1 us, 0.75 V and 0.68 V at fs_m40_198_high
+against final values of 0.77 V and 0.74 V. The injector and the two
+loops only trim the rest. The gate opens when the replica current turns the
+kick off, and in operation it is held off with both gate drives at the
+rails, so its leakage moves the trimmed error by at most 0.0005 C at the CI
+corners. The worst wake-up over the 50 crossing corners is 22.8 us
+(fs_m40_162_high), 15.95 us at fs_m40_198_high. This fix was kept.
+
+### 11.4 Fix
+
+lewt_power has a minimum inverter for the kick line and the transmission
+gate MNTIE and MPTIE between vbp and vbv. No drawn cell changed. The rows
+whose benches hold lewt_power are listed below at the CI corners, from
+`signoff sim signoff/lewt.toml BENCH --corner C` (frontend_dc with
+`--samples 0`, the channel at tt with `--at temp=27`).
+
+| Row | Corner | Limit | Before | After |
+|---|---|---|---|---|
+| wakeup | tt | 50 us | 45.4 us | 10.4 us |
+| wakeup | ss_cold | 50 us | 41.35 us | 21.35 us |
+| wakeup | ff_hot | 50 us | 35.65 us | 12.3 us |
+| startup | tt | 1 % | 0.0016 % | 0.0018 % |
+| startup | ss_cold | 1 % | 0.0028 % | 0.0034 % |
+| startup | ff_hot | 1 % | 0.0006 % | 0.0006 % |
+| powerdown_current | tt | 0.5 uA | 0.0106024 uA | 0.0106133 uA |
+| powerdown_current | ss_cold | 0.5 uA | 0.00217252 uA | 0.00218021 uA |
+| powerdown_current | ff_hot | 0.5 uA | 0.0753314 uA | 0.0753571 uA |
+| inaccuracy | tt | 3 C | 0.5791 C | 0.5794 C |
+| inaccuracy | ss_cold | 3 C | 0.5667 C | 0.5672 C |
+| inaccuracy | ff_hot | 3 C | 0.7663 C | 0.7665 C |
+| inaccuracy_0_70 | tt | 1.5 C | 0.1786 C | 0.1787 C |
+| inaccuracy_0_70 | ss_cold | 1.5 C | 0.3565 C | 0.3567 C |
+| inaccuracy_0_70 | ff_hot | 1.5 C | 0.1993 C | 0.1994 C |
+| bias_loop_pm | tt | 45 deg | 51.06 deg | 51.06 deg |
+| bias_loop_pm | ss_cold | 45 deg | 52.86 deg | 52.86 deg |
+| bias_loop_pm | ff_hot | 45 deg | 50.86 deg | 50.85 deg |
+| integrator_pm | tt | 55 deg | 73.22 deg | 73.22 deg |
+| integrator_pm | ss_cold | 55 deg | 77.21 deg | 77.21 deg |
+| integrator_pm | ff_hot | 55 deg | 69.33 deg | 69.33 deg |
+| conversion_128 | tt | ±2 | -0.376 | 0.624 |
+| start_offset | tt | ±2 | 0.624 | 0.624 |
+| active_current | tt | 25 uA | 15.7789 uA | 15.7858 uA |
+
+The channel's DC ratio is unchanged (I_TEMP 503.75 nA and I_VBE 482.54 nA
+before and after). Its ones count moved by one, which is the quantization of
+a 128-cycle conversion: over the three starts (on the threshold and 20 mV to
+either side) the count error took the values -0.376 and 0.624 both before and
+after, on different starts.
+
+The three slowest crossings before the fix (fs_m40_198_high,
+ss_m40_198_high and ss_p85_198_high) are corners of
+signoff/lewt_crossing.toml, whose crossing_wakeup row holds the wake-up to
+45 us at all six of its corners.
+
+## 12 Long conversions and the time step of the channel deck
+
+### 12.1 Result
+
+The 4096-cycle channel conversion follows the DC ratio within about 1.3
+counts at every corner and temperature once it is simulated at a 5 ns Gear
+step. The larger excess of design review case R24 (up to +17.8 counts) came
+from the channel deck's 20 ns trapezoidal step, which moves the two
+transition charges of the modulator apart by about 3 fC a pair at tt and
+27 C. The circuit needs no change. The channel deck now runs at the 5 ns Gear
+step of model_channel.sp, and a new project row (departure) holds the
+converted ratio to the DC ratio on that step.
+
+The full conversions below were run with `signoff sim` on
+signoff/long/lewt_long.toml, with the extracted bias core and mirror bank and
+the schematics of lewt_power, lewt_integrator and lewt_comparator (the run
+folders' cells.spice). The count is the logic's result and the DC ratio is the
+front-end copy's (long_ratio.sp).
+
+| Corner | Temp (C) | 4096 x DC ratio | Excess at 20 ns trap. (R24) | Count at 5 ns Gear | Excess | Run time |
+|---|---|---|---|---|---|---|
+| tt      | 27 | 2092.03 | +5.0  | 2093 | +1.0 | 65.5 min |
+| ss_cold | 27 | 2090.93 | +17.1 | 2091 | +0.1 | 65.8 min |
+| ff_hot  | 27 | 2092.93 | +9.1  | stopped at period 150 | | |
+
+The ff_hot run was stopped at period 150 of 4096 at 15:56, when it ran at
+about 30 periods a minute on the shared machine and could not have finished
+before the others, to free its core for the shorter runs of section 2. The
+other seven corner and temperature points were not run for 4096 cycles at
+either step. The run times are wall times with 7 to 12 ngspice runs of other
+work on the 8 cores.
+
+### 12.2 Residue-corrected departure
+
+The departure is the ones of periods 2 onwards less the periods times the
+DC ratio, less the charge left on C_int, divided by the periods and scaled
+to 4096 cycles. The charge is read as C_int (out - vg) 5 ns before the rising
+edges that bound the window, and the window ends on the bit that it started
+after, with v_int nearest its start among the last 32 edges, so that the
+residue stays small and the corner spread of C_int (taken as the drawn
+3.1 pF, within about 13 % at the cap corners) moves the result by less than
+0.01 count. Over 400 periods this resolves about 0.02 count per 4096, or
+5e-6 in the ratio.
+
+The table lists each point at both steps, from runs of 400 periods (the full
+run where one exists), beside the transfer bench's prediction (4096 times its
+delta_mu) and the 20 ns excess of R24.
+
+| Corner | Temp (C) | 20 ns trap. | 5 ns Gear | Transfer bench | R24, 20 ns count |
+|---|---|---|---|---|---|
+| tt      | -40 | | +1.32 | +0.94 | +6.1  |
+| tt      | 27  | +5.01 | +0.60 | +0.83 | +5.0  |
+| tt      | 85  | | +0.04 | +0.57 | -0.4  |
+| ss_cold | -40 | | +1.09 | +0.75 | +17.8 |
+| ss_cold | 27  | +17.02 | +0.34 | +0.38 | +17.1 |
+| ss_cold | 85  | | +0.16 | +0.09 | +0.1  |
+| ff_hot  | -40 | | +1.24 | +0.87 | +0.6  |
+| ff_hot  | 27  | +8.02 | +0.63 | +0.78 | +9.1  |
+| ff_hot  | 85  | | +0.10 | +0.59 | +7.4  |
+
+At tt and 27 C the departure is even over the conversion at both steps. At
+5 ns each block of about 128 periods of the full run gives +0.013 to +0.019
+count (+0.60 per 4096), and at 20 ns +0.141 to +0.167 count. The 20 ns
+windows reproduce the 20 ns counts of R24 at tt and ss_cold within 0.1 count,
+and at ff_hot within 1.1 counts, so the long deck stands for the channel
+deck. The transfer bench reproduces every 5 ns figure within 0.55 count.
+
+Runs: `JOBS=1 CORNERS=C TEMPS=T STEPS=S CYCLES=400 signoff/long/run.sh` for
+each point, and `signoff sim signoff/long/lewt_long.toml long_conversion
+--corner C --at temp=27 --at long_gear=1 --at long_step=5e-9 --samples 0 -j 1`
+for the full runs. The transfer figures are from `signoff sim
+signoff/lewt.toml transfer --corner C --samples 0`, which printed delta_mu of
+0.00023, 0.000203 and 0.000139 at tt, 0.000182, 0.000093 and 0.000021 at
+ss_cold, and 0.000213, 0.000191 and 0.000143 at ff_hot (-40, 27, 85 C).
+Every table of this section is also in doc/long_conversions.md, which
+benches/post/long_conversion.tcl writes from the run folders.
+
+### 12.3 Notes
+
+#### 12.3.1 The 20 ns step moved the transition charges
+
+The charge of each kind of period was taken from the 400-period runs at tt and
+27 C as C_int times the change of v_int, less the steady current of its bit
+(C_int 3.058 pF from the committed tt parameters). The table compares the two
+steps.
+
+| Period | 20 ns trap. | 5 ns Gear |
+|---|---|---|
+| 0 after 0 | +0.01 fC   | +0.01 fC   |
+| 1 after 0 | -75.47 fC  | -80.91 fC  |
+| 0 after 1 | +72.28 fC  | +80.57 fC  |
+| 1 after 1 | -0.20 fC   | -0.20 fC   |
+| pair sum  | -3.19 fC   | -0.34 fC   |
+
+At a ratio near 0.5 a 4096-cycle conversion holds about 1630 transition pairs.
+A pair sum of -3.19 fC against I_REF T (0.986 pC) takes 5.3 counts of charge
+off the integrator, which the loop makes up with about five more ones. At
+5 ns the same count gives 0.56, close to the measured +0.60. The moved
+charges agree with section 8.4 (-74.6 and +72.0 fC at
+20 ns) and with its cause in section 5.3, the SR latch settling in its other
+state within a long time step before clkr. The excess was therefore the
+bench's, and it grows evenly with the length of the run, so the 128-cycle
+rows carried about 0.14 count of it at tt and 0.5 count at ss_cold.
+
+Fix: the channel deck runs by Gear integration at a 5 ns maximum step, as
+model_channel.sp does. The count error at tt and 27 C moved from -0.376 to
++0.624 (one more one in 128).
+
+#### 12.3.2 Cost of the finer step in the channel deck
+
+The channel deck was run at tt and 27 C in three forms from the same
+worktree (`signoff sim` on a trial configuration, not committed). The times
+are wall times from deck to results, with 7 to 9 runs on the 8 cores.
+
+| Channel deck | Time |
+|---|---|
+| 20 ns trapezoidal, copy running | 184 s |
+| 5 ns Gear, copy running | 329 s |
+| 5 ns Gear, copy powered down after 61 us | 312 s |
+
+The finer step costs about 1.8 times the run, about +25 single-core minutes
+per CI run over the 11 channel runs, or 3 minutes on 8 cores. Powering down
+the front-end copy once its currents are read saved only 5 %, because its
+devices are still evaluated at every step, and was not kept. A shorter WAKE
+in the bench's logic build was not tried, because the copy reads I_VBE from 50
+to 60 us and the channel must convert after the bias has settled. The
+departure row (section 12.4) could instead be printed by the channel bench's post
+from the same run, which would take back its own 13.5 minutes.
+
+#### 12.3.3 A bit log for runs that cannot finish
+
+ngspice in batch mode writes its vectors only when the transient ends, and a
+`stop when` followed by `resume` in a .control block did not go on past the
+first stop, so a long run that is stopped leaves nothing. The 4096-cycle
+logic build carries a second root module, benches/long_monitor.sv, which logs
+each sample that lewt_control takes, with its running count of ones, and
+flushes each line. Icarus runs both modules under d_cosim, and the table
+reads a stopped run's last line.
+
+#### 12.3.4 An empty step list ran the whole matrix
+
+signoff/long/run.sh first read STEPS with `${STEPS:-...}`, so STEPS="" for
+the DC ratios alone ran the full 18-run matrix. It reads `${STEPS-...}` now.
+
+### 12.4 Departure row
+
+The project row departure bounds the converted ratio less the DC ratio, from
+the residue-corrected balance of one 128-cycle conversion at a 5 ns Gear step
+(benches/departure.sp, post benches/post/departure.tcl), at each corner at its
+own temperature. Its figure is in C at 644.6 C per unit of ratio, within
+±0.25 C (0.00039 in the ratio). The transfer row allows a 0.5 C move of the
+same difference over temperature after the 27 C trim, and any two points
+within ±0.25 C differ by no more than that. The figure resolves about 0.00004
+in the ratio (0.03 C), within the 0.0002 asked, of which the C_int corner
+spread gives up to 0.03 C.
+
+The row was run once at each corner (`signoff sim signoff/lewt.toml departure
+--corner C --samples 0 -j 1`), with the results below.
+
+| Corner | Temp (C) | Balance (count) | Departure (ppm) | Figure (C) | Run time |
+|---|---|---|---|---|---|
+| tt      | 27  | +0.0144 | +149.7 | +0.0965 | 285 s |
+| ss_cold | -40 | +0.0218 | +196.6 | +0.1267 | 257 s |
+| ff_hot  | 85  | -0.0070 | -56.5  | -0.0364 | 269 s |
+
+The row adds three runs, about 13.5 single-core minutes per CI run. Whether
+signoff shares a run between rows of the same bench and corner was not
+checked.
+
+### 12.5 Model and transfer bench against the long conversion
+
+The model bench was run once at each corner (`signoff sim signoff/lewt.toml
+model --corner C --samples 0 -j 1`, 308, 293 and 300 s), and its 4096-cycle
+model was run on the parameter files that it wrote at the corner's own supply
+(`vvp -n model_4096.vvp +lewt_params=params_V_T.txt` in the run folder, 27 C
+being outside its 5 C grid). The table compares it with the transistors: the
+count of the full 5 ns run where one exists, else 4096 times the DC ratio
+plus the 5 ns departure of section 2.
+
+| Corner | Temp (C) | Transistors, 5 ns | Model | Model less transistors |
+|---|---|---|---|---|
+| tt      | -40 | 1664.2 | 1664 | -0.2 |
+| tt      | 27  | 2093   | 2093 | 0    |
+| tt      | 85  | 2458.4 | 2459 | +0.6 |
+| ss_cold | -40 | 1663.3 | 1663 | -0.3 |
+| ss_cold | 27  | 2091   | 2091 | 0    |
+| ss_cold | 85  | 2457.1 | 2457 | -0.1 |
+| ff_hot  | -40 | 1664.6 | 1664 | -0.6 |
+| ff_hot  | 27  | 2093.6 | 2094 | +0.4 |
+| ff_hot  | 85  | 2459.7 | 2460 | +0.3 |
+
+The model is within one count at every point, and the transfer bench's
+prediction within 0.55 count (section 12.2). The committed tt parameters
+(rtl/tb/params) give the same tt counts, 1664, 2093 and 2459. Neither the
+model nor its bench needs a change for this: its channel deck already runs
+at the 5 ns Gear step and its transfer runs at 2 ns. The model bench runs also
+gave model_agreement 0 counts and model_balance +0.0029, +0.0002 and +0.0012
+count at tt, ss_cold and ff_hot.
+
+After the 27 C trim the 5 ns departures move a reading by at most 0.12 C
+(ss_cold, -40 C) over the range, against the -0.84 to -2.67 C that the 20 ns
+counts implied in R24.
+
+### 12.6 Not run
+
+- 4096-cycle conversions at -40 and 85 C at any corner, at either step, and
+  at ff_hot and 27 C (stopped at period 150). Their departures come from the
+  400-period runs of section 2.
+- The 4096-cycle 20 ns runs in the long deck. The 20 ns figures of R24 were
+  reproduced by 400-period windows at 27 C only.
+- `signoff run`, `.ci/run` and `make check`.
