@@ -140,6 +140,42 @@ that covers it.
        and 141 um). frontend_dc at tt gave 0.60 C on the schematic after the
        change.
      - frontend_dc at every corner and lvs of signoff/lewt_bias_core.toml.
+   * - R17
+     - The model's rows passed a model without transition charges: with
+       q01 = q10 = 0 the 128-cycle count moved by one (agreement -1 of ±2)
+       and the balance difference was -0.011 count (limit ±0.05).
+     - serious
+     - The model bench runs a second 128-cycle model whose latch follows the
+       transistors' bits, and the rows model_trajectory (largest difference
+       of out - vg over edges 2 to 128, at most 3.0 mV, under the 3.40 mV
+       band that the transistor run leaves unresolved) and model_decisions
+       (decisions that differ outside that band, none) judge it. Every
+       4096-cycle model conversion runs with both start_bit outcomes
+       (design notes, 8.5 to 8.8).
+     - model_trajectory and model_decisions in signoff/lewt.toml at every
+       corner: 0.928, 0.487 and 0.574 mV at tt, ss_cold and ff_hot, no
+       differing decision (signoff sim of the model bench at each corner).
+       The planted fault transition_charges_dropped (q01 and q10 written as
+       zero) must fail model_trajectory in signoff run; in a copy of the
+       project it gave 29.19 mV at tt and 31.45 mV at ff_hot.
+   * - R22
+     - From the enable edge at -40 C and 1.98 V with high passives the ratio
+       settled in 57.35 us at fs and 56.2 us at ss, against 50 us. Power-down
+       held vbv at VSSA, and the slew-limited VBE amplifier raised it
+       through twice the voltage at the high supply.
+     - serious
+     - lewt_power joins vbv (at VSSA) to vbp (at VDDA) through a
+       transmission gate while the start-up injector's kick line is high, so
+       the two lines share their charge at the enable edge and reach their
+       operating range within about 1 us (design notes, section 11). The
+       first attempt, vbv held at VDDA while off, reached 42.45 us and was
+       not kept.
+     - make crossings over the 50 combinations of process, supply,
+       temperature and passives: worst 22.8 us (fs_m40_162_high,
+       doc/crossings.md). crossing_wakeup in signoff/lewt_crossing.toml (at
+       most 45 us at its six corners, the three slowest from before the fix
+       among them) and the wakeup row at the CI corners: 10.4, 21.35 and
+       12.3 us at tt, ss_cold and ff_hot.
    * - R23
      - The locked mismatch rows drew their 30 samples at tt alone, while the
        specification judges every row at its worst corner. With the same
@@ -153,3 +189,18 @@ that covers it.
        each of the three corners: 0.626, 0.676 and 0.593 C at -40 C, and
        0.505, 0.513 and 0.475 C at 85 C, at tt, ss_cold and ff_hot
        (signoff sim of frontend_dc at each corner).
+   * - R24
+     - 4096-cycle channel conversions at the deck's 20 ns trapezoidal step
+       counted up to 17.8 above 4096 times the DC ratio, against a transfer
+       row of 0.057 C and a model figure of 0.6 C.
+     - serious
+     - The excess was the simulator's: the 20 ns step moves the transition
+       pair sum from -0.34 fC to -3.19 fC at tt and 27 C. The channel deck
+       now runs at the 5 ns Gear step of the model's channel deck, and the
+       project row departure holds the converted ratio to the DC ratio on
+       that step (design notes, section 12).
+     - make long-conversions (doc/long_conversions.md) at tt, ss_cold and
+       ff_hot at -40, 27 and 85 C at both steps; the model and the transfer
+       bench within one count of the 5 ns conversions at all nine points.
+       departure in signoff/lewt.toml, a residue-corrected 128-cycle run at
+       each CI corner: +0.0965, +0.1267 and -0.0364 C against ±0.25 C.

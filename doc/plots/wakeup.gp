@@ -39,7 +39,7 @@ set yrange [-5:5]
 set object 1 rect from graph 0, first -1 to graph 1, first 1 fc rgb "#c7e9c0" fs solid 0.6 noborder behind
 set label 1 "50 us limit" at limit, 4 left offset 0.5, 0 tc rgb "#d62728"
 set arrow 2 from settle, graph 0 to settle, graph 1 nohead dt 3 lw 1.5 lc rgb "#1a9850"
-set label 3 sprintf("%.1f us", settle) at settle, -4 right offset -0.5, 0 tc rgb "#1a9850"
+set label 3 sprintf("%.1f us", settle) at settle, -3.5 left offset 0.5, 0 tc rgb "#1a9850"
 set label 2 "1 % band" at graph 0.98, first 1.6 right tc rgb "#1a9850"
 plot data using 1:(100 * ($2 / final - 1)) with lines lt 1 notitle
 

@@ -35,6 +35,8 @@ made by the command shown and kept in its folder.
 | D6 | `signoff sim signoff/lewt.toml wakeup --corner tt --out build/datasheet/wakeup_tt` | build/datasheet/wakeup_tt |
 | D7 | `signoff sim signoff/lewt.toml model --corner C --out build/datasheet/model_C`, C = tt, ss_cold, ff_hot | build/datasheet/model_C |
 | D8 | `signoff sim signoff/lewt.toml model --corner C --at temp=27 --out build/runs/model_C`, C = tt, ss_cold, ff_hot, outside `make datasheet` | build/runs/model_C |
+| D9 | `JOBS=3 make crossings`, outside `make datasheet`; its table is doc/crossings.md | build/crossings |
+| D10 | `JOBS=6 CYCLES=4096 make long-conversions`, outside `make datasheet`; its table is doc/long_conversions.md | build/long |
 
 The tables that the plots draw are written to build/datasheet/tables by
 doc/plots/datasheet.sh.
@@ -109,14 +111,16 @@ condition is given. A worst value names the corner where it occurs.
 | Mismatch sigma after trim | -40 C, 30 samples at each of tt, ss_cold and ff_hot | 0.676 C (ss_cold) | 0.7 C | extracted | CI |
 | Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.513 C (ss_cold) | 0.7 C | extracted | CI |
 | Transfer departure after trim | -40 and 85 C against 27 C | 0.057 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
+| Converted less DC ratio, residue-corrected 128 cycles | each corner at its own temperature | +0.127 C (ss_cold) | ±0.25 C (project row) | extracted | CI |
 | Count error, 128 cycles | tt at -40, 27 and 85 C | -0.38 count | ±2 count | extracted | CI |
 | Count error, 128 cycles | each corner at its own temperature | 1.06 count (ss_cold) | ±2 count | extracted | CI |
 | Count error, 128 cycles | 27 C at every corner | 0.66 count (ss_cold) | ±2 count | extracted | CI |
 | Count error, 128 cycles | tt, 27 C, started 20 mV off the threshold | 0.62 count | ±2 count | extracted | CI |
 | Active supply current | tt, 1.8 V, 27 C, converting | 15.8 uA | 25 uA | extracted | CI |
 | Power-down supply current | -40 to 85 C, clock running | 0.075 uA (ff_hot, 85 C) | 0.5 uA | extracted | CI |
-| Wake-up to 1 % of the final ratio | tt | 45.4 us | 50 us | extracted | D6 |
-| Wake-up to 1 % of the final ratio | every corner | 45.4 us (tt) | 50 us | extracted | CI |
+| Wake-up to 1 % of the final ratio | tt | 10.4 us | 50 us | extracted | D6 |
+| Wake-up to 1 % of the final ratio | every corner | 21.35 us (ss_cold) | 50 us | extracted | CI |
+| Wake-up to 1 % of the final ratio | 50 crossings of process, supply, temperature and passives | 22.8 us (fs, 1.62 V, -40 C, high passives) | 50 us, 45 us held | extracted | D9 |
 | Bias error after 10 us and 1 ms supply ramps | every corner | 0.003 % (ss_cold) | 1 % | extracted | CI |
 | Integrator phase margin | extracted bank as load | 69.3 deg (ff_hot) | 55 deg | extracted | CI |
 | Bias loop phase margin | both loops of the bias core | 50.9 deg (ff_hot) | 45 deg | extracted | CI |
@@ -187,9 +191,13 @@ The wake-up bench enables the macro at 5 us and steers I_TEMP into the
 virtual ground and I_VBE from vcm at the same time, so both currents are seen
 from the enable edge on. The upper panel shows the two currents and the lower
 one the ratio against its final value (mean of the last 10 us) with the 1 %
-band. The ratio stays inside the band from 45.4 us on, against the 50 us
-limit. I_VBE overshoots to about 3 uA while the VBE loop raises vbv from
-VSSA, where power-down holds it.
+band. The ratio stays inside the band from 10.4 us on, against the 50 us
+limit. Power-down holds vbp at VDDA and vbv at VSSA. At the enable edge
+lewt_power joins the two lines through a transmission gate while the start-up
+injector runs, so they share their charge and reach their operating range
+within about 1 us, and the loops trim the rest. I_VBE overshoots to about
+0.95 uA at the edge. Over the 50 crossings of `make crossings` (run D9) the
+slowest wake-up is 22.8 us, at fs, 1.62 V, -40 C and high passives.
 
 ![Wake-up at tt](plots/wakeup.png)
 
