@@ -6,6 +6,8 @@
 * moved the transition charges at tt and 27 C to -75.5 and +72.3 fC (-80.9 and
 * +80.6 fC at 5 ns), and the count ran about 0.14 count high in 128 cycles at
 * tt and 0.5 at ss_cold, growing with the length of the conversion.
+* The integrator output and virtual ground are written beside the bits, so
+* that the post takes the charge left on C_int off the balance (departure).
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/include/conversion.sp
@@ -14,7 +16,7 @@
 
 .save i(vdda) v(vdig) v(clk) v(run) v(bit) v(en) v(ready)
 +     v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
-+     i(vsense_c)
++     v(xdut.out) v(xdut.vg) i(vsense_c)
 
 .control
 set num_threads=1
@@ -39,7 +41,7 @@ echo "ready $&ready_v" >> channel_dc.txt
 echo "half $&half" >> channel_dc.txt
 echo "run_start $&t_run" >> channel_dc.txt
 echo "charge_start $&start_at" >> channel_dc.txt
-wrdata channel_wave.txt v(clk) v(run) v(bit)
+wrdata channel_wave.txt v(clk) v(run) v(bit) v(xdut.out) v(xdut.vg)
 .endc
 
 .end

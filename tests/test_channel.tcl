@@ -89,7 +89,7 @@ proc case {dc cycles {dc_edit {}} {wave_edit {}}} {
     if {$cycles ne {}} {
         set text ""
         foreach row [wave_rows $cycles] {
-            append text [format " %.9e  %.9e  %.9e  %.9e\n" {*}$row]
+            append text [format " %.9e  %.9e  %.9e  %.9e  %.9e  %.9e\n" {*}$row 0.7 0.6]
         }
         if {$wave_edit ne {}} { set text [apply $wave_edit $text] }
         write [file join $folder channel_wave.txt] $text
@@ -277,7 +277,7 @@ test channel-2.18 {garbled waveform field} -body {
 
 test channel-2.19 {waveform row with a missing column} -body {
     channel::measure [case $nominal_dc $latched {} {{text} {regsub {  \S+\n} $text "\n"}}] 27
-} -returnCodes error -match glob -result {row of 3 fields, 4 expected*}
+} -returnCodes error -match glob -result {row of 5 fields, 6 expected*}
 
 test channel-2.20 {empty waveform} -body {
     channel::measure [case $nominal_dc $latched {} {{text} {return ""}}] 27
@@ -303,17 +303,47 @@ test channel-2.24 {dc file without the start charge time} -body {
 # Command line
 # ------------------------------------------------------------------------------
 
-test channel-3.1 {prints both figures} -body {
-    lassign [run_program [case $nominal_dc $latched] 27] code output
+# A run as the deck writes it, with out and vg beside the bits: 128 bits
+# 1010..., so 64 ones, and v_int flat (tests/helpers.tcl, long_wave). The
+# start charge lands 0.2 us into the first cycle.
+proc program_case {dc} {
+    set folder [makeDirectory case_[incr ::cases]]
+    set bits {}
+    for {set k 0} {$k < 128} {incr k} { lappend bits [expr {$k % 2 == 0}] }
+    lappend bits {}
+    set steps [lrepeat 129 0]
+    set run_start [long_wave [file join $folder channel_wave.txt] $bits $steps]
+    set dc [dict merge $dc [dict create result 6.400000e+01 run_start $run_start \
+        charge_start [expr {$run_start + 0.2e-6}]]]
+    set text ""
+    dict for {name value} $dc { append text "$name $value\n" }
+    write [file join $folder channel_dc.txt] $text
+    return $folder
+}
+
+# 64 - 128 x 0.52 = -2.56 counts. The departure takes edges 1 to 127: 63 ones
+# in 126 periods, -2.52 counts, -0.02 in the ratio, -12.892 C at 644.6 C per
+# unit of ratio (test_departure.tcl, departure-known).
+test channel-3.1 {prints the count error, the current and the departure} -body {
+    lassign [run_program [program_case $nominal_dc] 27] code output
     set f [figures $output]
-    list $code [dict get $f count_error] [dict get $f active_current_ua]
-} -result {0 -6.5600 18.5000}
+    list $code [dict get $f count_error] [dict get $f active_current_ua] \
+        [dict get $f balance_counts] [dict get $f departure_c]
+} -result {0 -2.5600 18.5000 -2.5200 -12.8920}
 
 test channel-3.2 {takes the temperature from SIGNOFF_TEMP} -body {
-    set dc [with $nominal_dc i_temp 6.000000e-07 i_vbe -3.800000e-07 result 7.800000e+01]
-    set folder [case $dc [conversion $bits78]]
+    set folder [program_case [with $nominal_dc i_temp 6.000000e-07 i_vbe -3.800000e-07]]
     list [lindex [run_program $folder 85] 0] [lindex [run_program $folder 27] 0]
 } -result {0 1}
+
+test channel-3.6 {a wave without out and vg fails} -body {
+    set folder [program_case $nominal_dc]
+    set path [file join $folder channel_wave.txt]
+    set text [read_text $path]
+    write $path [regsub -all -line {^(\S+ \S+ \S+ \S+) \S+ \S+$} $text {\1}]
+    lassign [run_program $folder 27] code output
+    list $code [string match "*row of 4 fields, 6 expected*" $output]
+} -result {1 1}
 
 test channel-3.3 {exits non-zero without SIGNOFF_TEMP} -body {
     lindex [run_program [case $nominal_dc $latched] {}] 0

@@ -25,11 +25,11 @@ proc run_case {name {step 0} {at 64} {dc {}}} {
     lappend bits {}
     set steps {}
     for {set k 0} {$k <= 128} {incr k} { lappend steps [expr {$k == $at ? $step : 0}] }
-    set run_start [long_wave [file join $folder departure_wave.txt] $bits $steps]
+    set run_start [long_wave [file join $folder channel_wave.txt] $bits $steps]
     set values [dict create i_temp 5.2e-07 i_vbe -4.8e-07 result 64 ready 1.8 half 0.9 run_start $run_start]
     set text ""
     dict for {key value} [dict merge $values $dc] { append text "$key $value\n" }
-    write_text [file join $folder departure_dc.txt] $text
+    write_text [file join $folder channel_dc.txt] $text
     return $folder
 }
 
@@ -80,15 +80,15 @@ test departure-sign {copy currents of the wrong sign} -body {
 
 test departure-missing-dc {missing dc file} -body {
     set folder [run_case no_dc]
-    file delete [file join $folder departure_dc.txt]
+    file delete [file join $folder channel_dc.txt]
     departure::measure $folder
-} -returnCodes error -match glob -result {missing data file*departure_dc.txt}
+} -returnCodes error -match glob -result {missing data file*channel_dc.txt}
 
 test departure-missing-wave {missing waveform} -body {
     set folder [run_case no_wave]
-    file delete [file join $folder departure_wave.txt]
+    file delete [file join $folder channel_wave.txt]
     departure::measure $folder
-} -returnCodes error -match glob -result {missing data file*departure_wave.txt}
+} -returnCodes error -match glob -result {missing data file*channel_wave.txt}
 
 test departure-garbled {garbled dc value} -body {
     departure::measure [run_case garbled 0 64 {i_vbe {$&i_vbe}}]
@@ -96,7 +96,7 @@ test departure-garbled {garbled dc value} -body {
 
 test departure-short {a run cut short} -body {
     set folder [run_case short]
-    set path [file join $folder departure_wave.txt]
+    set path [file join $folder channel_wave.txt]
     set lines [split [string trim [read_text $path]] "\n"]
     write_text $path [join [lrange $lines 0 end-200] "\n"]\n
     departure::measure $folder

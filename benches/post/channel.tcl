@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# channel.tcl  count error and active current of one channel conversion
+# channel.tcl  count error, active current and departure of one conversion
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] lewt.tcl]
+source [file join [file dirname [info script]] departure.tcl]
 
 namespace eval channel {
     variable cycles 128
@@ -89,7 +89,8 @@ proc channel::measure {folder temp} {
     set mu [expr {$itemp / ($itemp + $ivbe)}]
 
     # the logic's count must be the count of the bits it was given
-    set rows [lewt::read_table [file join $folder channel_wave.txt] 4]
+    # time, clk, run, bit, out, vg
+    set rows [lewt::read_table [file join $folder channel_wave.txt] 6]
     lassign [sample_bits $rows $half] samples ones
     if {$samples != $cycles} { error "$samples bits sampled in the run window, $cycles expected" }
     set result [expr {int(round([dict get $values result]))}]
@@ -108,7 +109,10 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             exit 1
         }
     }
-    if {[catch {channel::measure $::env(SIGNOFF_DIR) $::env(SIGNOFF_TEMP)} message]} {
+    if {[catch {
+        channel::measure $::env(SIGNOFF_DIR) $::env(SIGNOFF_TEMP)
+        departure::report $::env(SIGNOFF_DIR)
+    } message]} {
         puts stderr "channel: $message"
         exit 1
     }

@@ -1,5 +1,6 @@
 # ------------------------------------------------------------------------------
 # departure.tcl  converted ratio less the DC ratio, residue-corrected
+# Read from the channel bench's files by its post, benches/post/channel.tcl
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] long_conversion.tcl]
@@ -17,14 +18,14 @@ proc departure::read_values {path} {
 # the converted ratio from the DC ratio (per period)
 proc departure::measure {folder} {
     variable cycles
-    set values [read_values [file join $folder departure_dc.txt]]
+    set values [read_values [file join $folder channel_dc.txt]]
     set half [dict get $values half]
     if {[dict get $values ready] < $half} { error "ready never rose" }
 
     # DC ratio from the bench copy, as the channel bench takes it
     lassign [long::ratio_of [dict get $values i_temp] [dict get $values i_vbe]] mu i_ref
 
-    set data [long::edges [file join $folder departure_wave.txt] $half [dict get $values run_start]]
+    set data [long::edges [file join $folder channel_wave.txt] $half [dict get $values run_start]]
     set bits [dict get $data bits]
     if {[llength $bits] != $cycles} { error "[llength $bits] bits sampled in run, $cycles expected" }
     set ones 0
@@ -48,15 +49,4 @@ proc departure::report {folder} {
     puts [format "balance_counts = %.4f" [dict get $out balance]]
     puts [format "departure_ppm = %.1f" [expr {1e6 * [dict get $out departure]}]]
     puts [format "departure_c = %.4f" [expr {$lewt::scale_a * [dict get $out departure]}]]
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {departure::report $::env(SIGNOFF_DIR)} message]} {
-        puts stderr "departure: $message"
-        exit 1
-    }
 }

@@ -800,8 +800,8 @@ the front-end copy once its currents are read saved only 5 %, because its
 devices are still evaluated at every step, and was not kept. A shorter WAKE
 in the bench's logic build was not tried, because the copy reads I_VBE from 50
 to 60 us and the channel must convert after the bias has settled. The
-departure row (section 12.4) could instead be printed by the channel bench's post
-from the same run, which would take back its own 13.5 minutes.
+departure row (section 12.4) first ran its own copy of the channel deck and
+now reads the channel bench's run, which takes back its 13.5 minutes.
 
 #### 12.3.3 A bit log for runs that cannot finish
 
@@ -821,9 +821,8 @@ the DC ratios alone ran the full 18-run matrix. It reads `${STEPS-...}` now.
 ### 12.4 Departure row
 
 The project row departure bounds the converted ratio less the DC ratio, from
-the residue-corrected balance of one 128-cycle conversion at a 5 ns Gear step
-(benches/departure.sp, post benches/post/departure.tcl), at each corner at its
-own temperature. Its figure is in C at 644.6 C per unit of ratio, within
+the residue-corrected balance of one 128-cycle conversion at a 5 ns Gear step,
+at each corner at its own temperature. Its figure is in C at 644.6 C per unit of ratio, within
 ±0.25 C (0.00039 in the ratio). The transfer row allows a 0.5 C move of the
 same difference over temperature after the 27 C trim, and any two points
 within ±0.25 C differ by no more than that. The figure resolves about 0.00004
@@ -839,9 +838,18 @@ The row was run once at each corner (`signoff sim signoff/lewt.toml departure
 | ss_cold | -40 | +0.0218 | +196.6 | +0.1267 | 257 s |
 | ff_hot  | 85  | -0.0070 | -56.5  | -0.0364 | 269 s |
 
-The row adds three runs, about 13.5 single-core minutes per CI run. Whether
-signoff shares a run between rows of the same bench and corner was not
-checked.
+The row first had a deck of its own, benches/departure.sp, which was the
+channel deck with out and vg saved, and added three runs, about 13.5
+single-core minutes per CI run. The channel deck now writes out and vg beside
+the bits, and its post (benches/post/channel.tcl) prints the departure from
+benches/post/departure.tcl after the count error, so the row reads the
+channel bench's run at the corner's own temperature, the run that the
+function_corners row reads. `signoff sim signoff/lewt.toml channel --corner
+ff_hot --at temp=85 --samples 0 -j 1 --out build/runs/channel_ff_hot` then
+gave -0.0341 C at ff_hot and 85 C (balance -0.0065 count, 123 periods),
+against -0.0364 C from the separate deck, a difference within the
+figure's 0.03 C resolution. The same run started 20 mV below the threshold
+gave -0.1877 C (residue +0.374 count); that run is not one of the row's.
 
 ### 12.5 Model and transfer bench against the long conversion
 
