@@ -82,6 +82,14 @@ samples() {
     echo "$counts"
 }
 
+# Every run.sp under a folder, by ngspice directly, three at once with one
+# thread each
+run_decks() {
+    find "$1" -name run.sp -printf '%h\n' | sort -V \
+        | xargs -P 3 -I {} sh -c 'cd "{}" && ngspice -b run.sp >run.log 2>&1' \
+        || fail "an ngspice run under $1 failed"
+}
+
 step_mismatch() {
     local count
     count=$(samples)
@@ -89,9 +97,7 @@ step_mismatch() {
         --out $out/frontend_dc_mismatch
     if [[ $plot_only == 0 ]]; then
         table mismatch-prepare $out/frontend_dc_mismatch $out/mismatch_sweeps "$count"
-        find $out/mismatch_sweeps -name run.sp -printf '%h\n' | sort -V \
-            | xargs -P 3 -I {} sh -c 'cd "{}" && ngspice -b run.sp >run.log 2>&1' \
-            || fail "an ngspice run under $out/mismatch_sweeps failed"
+        run_decks $out/mismatch_sweeps
     fi
     table mismatch $out/frontend_dc_mismatch $out/mismatch_sweeps $tables "$count"
     local command sigma_m40 sigma_p85
@@ -111,9 +117,7 @@ step_groups() {
     command_of frontend_dc_mismatch >/dev/null
     if [[ $plot_only == 0 ]]; then
         table groups-prepare $out/frontend_dc_mismatch $out/groups "$count"
-        find $out/groups -name run.sp -printf '%h\n' | sort -V \
-            | xargs -P 3 -I {} sh -c 'cd "{}" && ngspice -b run.sp >run.log 2>&1' \
-            || fail "an ngspice run under $out/groups failed"
+        run_decks $out/groups
     fi
     table groups $out/frontend_dc_mismatch $out/groups $tables "$count"
 }

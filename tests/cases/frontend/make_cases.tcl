@@ -6,52 +6,50 @@
 
 source [file join [file dirname [info script]] .. .. .. benches post lewt.tcl]
 
-# ideal ratio plus a reading offset (C) and a gain term (C per C about 27 C)
+# Sweep tables of I_TEMP and I_VBE at the given temperatures, for an ideal
+# ratio plus a reading offset (C) and a gain term (C per C about 27 C)
+proc sweep_tables {temps shift gain} {
+    set temp_text " temp-sweep      i(vsense)       v(vcm)\n"
+    set vbe_text $temp_text
+    foreach temp $temps {
+        set reading [expr {$temp + $shift + $gain * ($temp - 27.0)}]
+        set mu [expr {($reading - $lewt::scale_b) / $lewt::scale_a}]
+        set itemp [expr {0.5e-6 * ($temp + 273.15) / 300.15}]
+        set ivbe [expr {$itemp * (1.0 - $mu) / $mu}]
+        append temp_text [format "%.8e  %.8e  %.8e\n" $temp $itemp 0.62]
+        append vbe_text [format "%.8e  %.8e  %.8e\n" $temp [expr {-$ivbe}] 0.62]
+    }
+    return [list temp $temp_text vbe $vbe_text]
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A full sweep every 5 C at each supply; gain is a dict by supply
 proc write_case {name shifts {gain {}}} {
     set folder [file join [file dirname [info script]] $name]
     file mkdir $folder
+    set temps {}
+    for {set temp -40} {$temp <= 85} {incr temp 5} { lappend temps $temp }
     foreach supply {1.8 1.62 1.98} {
-        set shift [dict get $shifts $supply]
         set slope 0.0
         if {$gain ne {} && [dict exists $gain $supply]} { set slope [dict get $gain $supply] }
-        set temp_text " temp-sweep      i(vsense)       v(vcm)\n"
-        set vbe_text $temp_text
-        for {set temp -40} {$temp <= 85} {incr temp 5} {
-            set reading [expr {$temp + $shift + $slope * ($temp - 27.0)}]
-            set mu [expr {($reading - $lewt::scale_b) / $lewt::scale_a}]
-            set itemp [expr {0.5e-6 * ($temp + 273.15) / 300.15}]
-            set ivbe [expr {$itemp * (1.0 - $mu) / $mu}]
-            append temp_text [format "%.8e  %.8e  %.8e\n" $temp $itemp 0.62]
-            append vbe_text [format "%.8e  %.8e  %.8e\n" $temp [expr {-$ivbe}] 0.62]
-        }
-        foreach {kind text} [list temp $temp_text vbe $vbe_text] {
-            set channel [open [file join $folder sweep_${supply}_$kind.txt] w]
-            puts -nonewline $channel $text
-            close $channel
+        dict for {kind text} [sweep_tables $temps [dict get $shifts $supply] $slope] {
+            write_text [file join $folder sweep_${supply}_$kind.txt] $text
         }
     }
 }
 
-# A mismatch sample's files, 1.8 V at -40 and 85 C and at 25 and 30 C, with a
-# reading offset and gain term as above
+# A mismatch sample's files, 1.8 V at -40 and 85 C and at 25 and 30 C
 proc write_sample {name shift gain} {
     set folder [file join [file dirname [info script]] $name]
     file mkdir $folder
     foreach {part temps} {ends {-40 85} middle {25 30}} {
-        set temp_text " temp-sweep      i(vsense)       v(vcm)\n"
-        set vbe_text $temp_text
-        foreach temp $temps {
-            set reading [expr {$temp + $shift + $gain * ($temp - 27.0)}]
-            set mu [expr {($reading - $lewt::scale_b) / $lewt::scale_a}]
-            set itemp [expr {0.5e-6 * ($temp + 273.15) / 300.15}]
-            set ivbe [expr {$itemp * (1.0 - $mu) / $mu}]
-            append temp_text [format "%.8e  %.8e  %.8e\n" $temp $itemp 0.62]
-            append vbe_text [format "%.8e  %.8e  %.8e\n" $temp [expr {-$ivbe}] 0.62]
-        }
-        foreach {kind text} [list temp $temp_text vbe $vbe_text] {
-            set channel [open [file join $folder sample_${kind}_$part.txt] w]
-            puts -nonewline $channel $text
-            close $channel
+        dict for {kind text} [sweep_tables $temps $shift $gain] {
+            write_text [file join $folder sample_${kind}_$part.txt] $text
         }
     }
 }
