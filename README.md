@@ -68,17 +68,18 @@ their capacitance-only extraction and the other cells from their schematics.
 |---|---|---|---|
 | inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.77 C (ff_hot) | extracted |
 | inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.36 C (ss_cold) | extracted |
-| mismatch sigma after trim, -40 C | 0.7 C | 0.63 C | extracted |
-| mismatch sigma after trim, 85 C | 0.7 C | 0.50 C | extracted |
+| mismatch sigma after trim, -40 C, 30 samples at each corner | 0.7 C | 0.68 C (ss_cold) | extracted |
+| mismatch sigma after trim, 85 C, 30 samples at each corner | 0.7 C | 0.51 C (ss_cold) | extracted |
 | mismatch sigma before trim, 27 C (reported) | none | 3.14 C | extracted |
 | count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | -0.38 | extracted |
 | count error, 128 cycles, each corner at its own temperature | ±2 | 1.06 (ss_cold) | extracted |
 | count error, 128 cycles, 27 C at every corner | ±2 | 0.66 (ss_cold) | extracted |
 | count error, start 20 mV off the threshold (project row) | ±2 | 0.62 | extracted |
 | transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.057 C (ss_cold) | extracted |
+| converted less DC ratio, residue-corrected 128 cycles, each corner at its own temperature (project row) | ±0.25 C | +0.13 C (ss_cold) | extracted |
 | active current, tt | 25 uA | 15.8 uA | extracted |
 | power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | extracted |
-| wake-up to 1 % of the final ratio | 50 us | 45.4 us (tt) | extracted |
+| wake-up to 1 % of the final ratio | 50 us | 21.35 us (ss_cold) | extracted |
 | bias error after 10 us and 1 ms supply ramps | 1 % | 0.003 % (ss_cold) | extracted |
 | integrator phase margin, extracted bank as load | 55 deg | 69.3 deg (ff_hot) | extracted |
 | bias loop phase margin | 45 deg | 50.9 deg (ff_hot) | extracted |
@@ -90,12 +91,21 @@ their capacitance-only extraction and the other cells from their schematics.
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
 | model minus transistor count, 128 cycles at 27 C | ±2 | 0 | model and extracted |
 | model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.003 (tt) | model and extracted |
+| model minus transistor out - vg, the model's latch following the transistors' bits, edges 2 to 128 at 27 C (project row) | 3.0 mV | 0.93 mV (tt) | model and extracted |
+| model decisions differing outside the band that the transistors leave unresolved (project row) | 0 | 0 | model and extracted |
 | 4096-cycle model inaccuracy after trim (stretch 2 C, project row 3 C) | 2 C | 0.60 C (tt, ff_hot) | model |
 
-The crossing cases kept in signoff/lewt_crossing.toml are met on the
+`make crossings` runs the short benches at every combination of process
+(tt, ss, ff, sf, fs), supply (1.62, 1.98 V), temperature (-40, 85 C) and
+passives (low, high), and at ten named crossings. The slowest wake-up of the
+50 is 22.8 us (fs, 1.62 V, -40 C, high passives) against the 50 us limit and
+a 45 us target; before vbv was joined to vbp at wake it was 57.35 us (design
+notes, section 11). The crossing cases kept in signoff/lewt_crossing.toml
+(crossing_inaccuracy, crossing_startup and crossing_wakeup) are met on the
 schematics of the undrawn cells. Their rows stay open in signoff/pending,
 because a configuration of kind analog judges a row only when every cell of
-its bench is drawn. The full crossing table is doc/crossings.md.
+its bench is drawn. The full crossing table is doc/crossings.md, made by
+`JOBS=3 make crossings`.
 
 The drawn cells are shown below. The bias core measures 296 by 338 um with
 2.6 pF of extracted wiring, and the mirror bank 138 by 48 um with 0.57 pF.
@@ -111,7 +121,7 @@ their centroid is the array's centre. NR1 and NR2 and both loop amplifier input 
 
 ![mirror bank layout](doc/lewt_mirror_bank_layout.png)
 
-`signoff run` also applies four planted faults, each a patch in tests/faults
+`signoff run` also applies five planted faults, each a patch in tests/faults
 that starts by saying it is a deliberate test bug, to a copy of the project
 and requires the row below to fail.
 
@@ -121,6 +131,7 @@ and requires the row below to fail.
 | bank_mid_node, a mistyped strap of the bank's mid nodes | layout/lewt_mirror_bank.tcl | LVS of lewt_mirror_bank |
 | offset_zero_extend, the trim word zero-extended | rtl/lewt_control.sv | logic_bench |
 | latch_clear_ungated, the SR latch's clear gated by clk, not clkr | xschem/lewt_comparator.sch | model_inaccuracy |
+| transition_charges_dropped, the model's transition charges written as zero | benches/post/model.tcl | model_trajectory |
 
 The datasheet, doc/datasheet.md, gives the curves behind these rows, the
 mismatch contribution of each device group, the model and what was not
@@ -172,10 +183,10 @@ the comparator threshold, then prints the DC ratio, the number of ones and the
 temperature they read for the first.
 `make layout` draws the bias core and the mirror bank under build/layout from
 their Magic scripts, and `make pictures` redraws the layout pictures in doc/.
-`make crossings` runs each block's bench at the crossing corners (ss and ff
-against supply, sf and fs over temperature, passives against transistors) and
-rewrites doc/crossings.md. It takes about 20 minutes on 8 cores and is not
-part of `make check`.
+`make crossings` runs each block's bench at the 50 crossing corners (every
+combination of process, supply, temperature and passives, and ten named
+crossings) and rewrites doc/crossings.md. It took 33 minutes with JOBS=3 and
+is not part of `make check`.
 `make long-conversions` runs the channel's 4096-cycle conversion at tt,
 ss_cold and ff_hot at -40, 27 and 85 C, at the 5 ns Gear step and at the
 20 ns trapezoidal step, one ngspice run a job (JOBS, default 4), and rewrites
