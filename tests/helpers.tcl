@@ -38,6 +38,22 @@ proc write_text {path text} {
     close $channel
 }
 
+# Front-end sweep tables, as the deck writes them, of I_TEMP and I_VBE at the given temperatures, for an ideal
+# ratio plus a reading offset (C) and a gain term (C per C about 27 C)
+proc sweep_tables {temps shift gain} {
+    set temp_text " temp-sweep      i(vsense)       v(vcm)\n"
+    set vbe_text $temp_text
+    foreach temp $temps {
+        set reading [expr {$temp + $shift + $gain * ($temp - 27.0)}]
+        set mu [expr {($reading - $lewt::scale_b) / $lewt::scale_a}]
+        set itemp [expr {0.5e-6 * ($temp + 273.15) / 300.15}]
+        set ivbe [expr {$itemp * (1.0 - $mu) / $mu}]
+        append temp_text [format "%.8e  %.8e  %.8e\n" $temp $itemp 0.62]
+        append vbe_text [format "%.8e  %.8e  %.8e\n" $temp [expr {-$ivbe}] 0.62]
+    }
+    return [list temp $temp_text vbe $vbe_text]
+}
+
 # Copy of a case folder under ::cases, with one file edited by a lambda on
 # its text, or deleted
 proc variant {case file edit} {

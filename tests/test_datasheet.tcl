@@ -17,16 +17,11 @@ set scratch [scratch_folder datasheet]
 # (C) and a gain term (C per C about 27 C), written as the deck writes them
 proc sweep_folder {offset gain} {
     set folder [makeDirectory sweep_[incr ::folders]]
-    set temp_text " temp-sweep      i(vsense)       v(vcm)\n"
-    set vbe_text $temp_text
-    for {set temp -40} {$temp <= 85} {incr temp 5} {
-        set reading [expr {$temp + $offset + $gain * ($temp - 27.0)}]
-        set mu [expr {($reading - $lewt::scale_b) / $lewt::scale_a}]
-        set itemp [expr {0.5e-6 * ($temp + 273.15) / 300.15}]
-        set ivbe [expr {$itemp * (1.0 - $mu) / $mu}]
-        append temp_text [format "%.8e  %.8e  %.8e\n" $temp $itemp 0.62]
-        append vbe_text [format "%.8e  %.8e  %.8e\n" $temp [expr {-$ivbe}] 0.62]
-    }
+    set temps {}
+    for {set temp -40} {$temp <= 85} {incr temp 5} { lappend temps $temp }
+    set tables [sweep_tables $temps $offset $gain]
+    set temp_text [dict get $tables temp]
+    set vbe_text [dict get $tables vbe]
     write_text [file join $folder sweep_1.8_temp.txt] $temp_text
     write_text [file join $folder sweep_1.8_vbe.txt] $vbe_text
     return $folder
