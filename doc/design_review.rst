@@ -147,17 +147,18 @@ that covers it.
      - serious
      - The model bench runs a second 128-cycle model whose latch follows the
        transistors' bits, and the rows model_trajectory (largest difference
-       of out - vg over edges 2 to 128, at most 3.0 mV, under the 3.40 mV
-       band that the transistor run leaves unresolved) and model_decisions
+       of out - vg over edges 2 to 128, at most 3.0 mV, set under the
+       3.40 mV band that the first transistor runs left unresolved at tt;
+       the band at tt is 0.73 mV wide since the wake-up fix, design notes
+       11.5) and model_decisions
        (decisions that differ outside that band, none) judge it. Every
        4096-cycle model conversion runs with both start_bit outcomes
        (design notes, 8.5 to 8.8).
      - model_trajectory and model_decisions in signoff/lewt.toml at every
-       corner: 0.928, 0.487 and 0.574 mV at tt, ss_cold and ff_hot, no
-       differing decision (signoff sim of the model bench at each corner).
-       The planted fault transition_charges_dropped (q01 and q10 written as
-       zero) must fail model_trajectory in signoff run; in a copy of the
-       project it gave 29.19 mV at tt and 31.45 mV at ff_hot.
+       corner: 1.481, 0.470 and 1.210 mV at tt, ss_cold and ff_hot, no
+       differing decision (CI run of 2026-12-23). The planted fault
+       transition_charges_dropped (q01 and q10 written as zero) must fail
+       model_trajectory in signoff run, and it gave 28.72 to 31.41 mV there.
    * - R22
      - From the enable edge at -40 C and 1.98 V with high passives the ratio
        settled in 57.35 us at fs and 56.2 us at ss, against 50 us. Power-down
@@ -186,9 +187,10 @@ that covers it.
        DC points that its figures need, so the 60 added samples cost less
        than the 30 full sweeps did before (design notes, 10.3).
      - mismatch_m40 and mismatch_p85 in signoff/lewt.toml, 30 samples at
-       each of the three corners: 0.626, 0.676 and 0.593 C at -40 C, and
-       0.505, 0.513 and 0.475 C at 85 C, at tt, ss_cold and ff_hot
-       (signoff sim of frontend_dc at each corner).
+       each of the three corners: 0.650, 0.689 and 0.573 C at -40 C, and
+       0.390, 0.419 and 0.395 C at 85 C, at tt, ss_cold and ff_hot (CI run
+       of 2026-12-23; 0.626, 0.676 and 0.593 C and 0.505, 0.513 and 0.475 C
+       before the transmission gate of R22 took the first draws of each seed).
    * - R24
      - 4096-cycle channel conversions at the deck's 20 ns trapezoidal step
        counted up to 17.8 above 4096 times the DC ratio, against a transfer
@@ -203,4 +205,5 @@ that covers it.
        ff_hot at -40, 27 and 85 C at both steps; the model and the transfer
        bench within one count of the 5 ns conversions at all nine points.
        departure in signoff/lewt.toml, a residue-corrected 128-cycle run at
-       each CI corner: +0.0965, +0.1267 and -0.0364 C against ±0.25 C.
+       each CI corner: +0.0995, +0.1302 and -0.0341 C against ±0.25 C
+       (CI run of 2026-12-23).

@@ -54,13 +54,11 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
-and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 24 minutes
-on 8 cores. Three later clean-clone runs that day gave the same figures and
-took 27, 29 and 29 minutes, and a fifth, on the benches as they stand, 21
-minutes: 15.4 minutes in the specification pass of signoff/lewt.toml and 4.9
-in its planted faults.
+and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 29 minutes
+on 8 cores: 20.2 minutes in the specification pass of signoff/lewt.toml and
+7.6 in its four planted faults.
 The model bench, about 3 minutes a run alone, runs twice at each corner and
-three more times for the comparator fault. The source column says which cells the figure was simulated from.
+three more times for each of the two faults that its rows catch. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
 their capacitance-only extraction and the other cells from their schematics.
 
@@ -68,14 +66,14 @@ their capacitance-only extraction and the other cells from their schematics.
 |---|---|---|---|
 | inaccuracy after one-point trim, -40 to 85 C, 1.62 to 1.98 V | 3.0 C | 0.77 C (ff_hot) | extracted |
 | inaccuracy after trim, 0 to 70 C (stretch) | 1.5 C | 0.36 C (ss_cold) | extracted |
-| mismatch sigma after trim, -40 C, 30 samples at each corner | 0.7 C | 0.68 C (ss_cold) | extracted |
-| mismatch sigma after trim, 85 C, 30 samples at each corner | 0.7 C | 0.51 C (ss_cold) | extracted |
-| mismatch sigma before trim, 27 C (reported) | none | 3.14 C | extracted |
-| count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | -0.38 | extracted |
-| count error, 128 cycles, each corner at its own temperature | ±2 | 1.06 (ss_cold) | extracted |
+| mismatch sigma after trim, -40 C, 30 samples at each corner | 0.7 C | 0.69 C (ss_cold) | extracted |
+| mismatch sigma after trim, 85 C, 30 samples at each corner | 0.7 C | 0.42 C (ss_cold) | extracted |
+| mismatch sigma before trim, 27 C, tt (reported) | none | 2.39 C | extracted |
+| count error, 128 cycles, tt at -40, 27 and 85 C | ±2 | 0.62 (27 C) | extracted |
+| count error, 128 cycles, each corner at its own temperature | ±2 | 0.62 (tt) | extracted |
 | count error, 128 cycles, 27 C at every corner | ±2 | 0.66 (ss_cold) | extracted |
-| count error, start 20 mV off the threshold (project row) | ±2 | 0.62 | extracted |
-| transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.057 C (ss_cold) | extracted |
+| count error, start 20 mV off the threshold (project row) | ±2 | -0.38 | extracted |
+| transfer error after trim, -40 to 85 C (project row) | 0.5 C | 0.059 C (ss_cold) | extracted |
 | converted less DC ratio, residue-corrected 128 cycles, each corner at its own temperature (project row) | ±0.25 C | +0.13 C (ss_cold) | extracted |
 | active current, tt | 25 uA | 15.8 uA | extracted |
 | power-down current, -40 to 85 C | 0.5 uA | 0.075 uA (ff_hot, 85 C) | extracted |
@@ -90,8 +88,8 @@ their capacitance-only extraction and the other cells from their schematics.
 | logic setup and hold slack | 0 ns | 300.0 ns and 0.24 ns | routed sky130hd |
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
 | model minus transistor count, 128 cycles at 27 C | ±2 | 0 | model and extracted |
-| model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.003 (tt) | model and extracted |
-| model minus transistor out - vg, the model's latch following the transistors' bits, edges 2 to 128 at 27 C (project row) | 3.0 mV | 0.93 mV (tt) | model and extracted |
+| model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.005 (tt) | model and extracted |
+| model minus transistor out - vg, the model's latch following the transistors' bits, edges 2 to 128 at 27 C (project row) | 3.0 mV | 1.48 mV (tt) | model and extracted |
 | model decisions differing outside the band that the transistors leave unresolved (project row) | 0 | 0 | model and extracted |
 | 4096-cycle model inaccuracy after trim (stretch 2 C, project row 3 C) | 2 C | 0.60 C (tt, ff_hot) | model |
 

@@ -34,7 +34,7 @@ made by the command shown and kept in its folder.
 | D5 | `signoff sim signoff/lewt.toml transfer --corner tt,ss_cold,ff_hot -j 2 --out build/datasheet/transfer` | build/datasheet/transfer |
 | D6 | `signoff sim signoff/lewt.toml wakeup --corner tt --out build/datasheet/wakeup_tt` | build/datasheet/wakeup_tt |
 | D7 | `signoff sim signoff/lewt.toml model --corner C --out build/datasheet/model_C`, C = tt, ss_cold, ff_hot | build/datasheet/model_C |
-| D8 | `signoff sim signoff/lewt.toml model --corner C --at temp=27 --out build/runs/model_C`, C = tt, ss_cold, ff_hot, outside `make datasheet` | build/runs/model_C |
+| D8 | `signoff sim signoff/lewt.toml model --corner C --at temp=27 --samples 0 -j 1 --out build/runs/model_C`, C = tt, ss_cold, ff_hot, outside `make datasheet`, run again on 2026-12-23 after the wake-up fix | build/runs/model_C |
 | D9 | `JOBS=3 make crossings`, outside `make datasheet`; its table is doc/crossings.md | build/crossings |
 | D10 | `JOBS=6 CYCLES=4096 make long-conversions`, outside `make datasheet`; its table is doc/long_conversions.md | build/long |
 
@@ -108,14 +108,14 @@ condition is given. A worst value names the corner where it occurs.
 | Mismatch sigma after trim | tt, -40 C, 30 samples | 0.63 C | 0.7 C | extracted | D2 |
 | Mismatch sigma after trim | tt, 85 C, 30 samples | 0.50 C | 0.7 C | extracted | D2 |
 | Mismatch sigma before trim | tt, 27 C, 30 samples | 3.14 C | reported | extracted | D2 |
-| Mismatch sigma after trim | -40 C, 30 samples at each of tt, ss_cold and ff_hot | 0.676 C (ss_cold) | 0.7 C | extracted | CI |
-| Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.513 C (ss_cold) | 0.7 C | extracted | CI |
+| Mismatch sigma after trim | -40 C, 30 samples at each of tt, ss_cold and ff_hot | 0.689 C (ss_cold) | 0.7 C | extracted | CI |
+| Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.419 C (ss_cold) | 0.7 C | extracted | CI |
 | Transfer departure after trim | -40 and 85 C against 27 C | 0.057 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
-| Converted less DC ratio, residue-corrected 128 cycles | each corner at its own temperature | +0.127 C (ss_cold) | ±0.25 C (project row) | extracted | CI |
-| Count error, 128 cycles | tt at -40, 27 and 85 C | -0.38 count | ±2 count | extracted | CI |
-| Count error, 128 cycles | each corner at its own temperature | 1.06 count (ss_cold) | ±2 count | extracted | CI |
+| Converted less DC ratio, residue-corrected 128 cycles | each corner at its own temperature | +0.130 C (ss_cold) | ±0.25 C (project row) | extracted | CI |
+| Count error, 128 cycles | tt at -40, 27 and 85 C | 0.62 count (27 C) | ±2 count | extracted | CI |
+| Count error, 128 cycles | each corner at its own temperature | 0.62 count (tt) | ±2 count | extracted | CI |
 | Count error, 128 cycles | 27 C at every corner | 0.66 count (ss_cold) | ±2 count | extracted | CI |
-| Count error, 128 cycles | tt, 27 C, started 20 mV off the threshold | 0.62 count | ±2 count | extracted | CI |
+| Count error, 128 cycles | tt, 27 C, started 20 mV off the threshold | -0.38 count | ±2 count | extracted | CI |
 | Active supply current | tt, 1.8 V, 27 C, converting | 15.8 uA | 25 uA | extracted | CI |
 | Power-down supply current | -40 to 85 C, clock running | 0.075 uA (ff_hot, 85 C) | 0.5 uA | extracted | CI |
 | Wake-up to 1 % of the final ratio | tt | 10.4 us | 50 us | extracted | D6 |
@@ -127,8 +127,8 @@ condition is given. A worst value names the corner where it occurs.
 | Charge per steering transition | mirror bank alone | 1.90 fC (ff_hot) | 2 fC (project row) | extracted bank | CI |
 | Temperature noise, one 4096-cycle conversion | tt, 27 C, estimate | 0.077 C rms | | extracted, .noise | D4 |
 | Model minus transistor count, 128 cycles | 27 C, every corner | 0 count | ±2 count | model and extracted | D8 |
-| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.003 count (tt) | ±0.05 count (project row) | model and extracted | D8 |
-| Model minus transistor out - vg, bits followed | 27 C, every corner, edges 2 to 128 | 0.93 mV (tt) | 3.0 mV (project row) | model and extracted | D8 |
+| Model minus transistor balance, 128 cycles | 27 C, every corner | +0.005 count (tt) | ±0.05 count (project row) | model and extracted | D8 |
+| Model minus transistor out - vg, bits followed | 27 C, every corner, edges 2 to 128 | 1.48 mV (tt) | 3.0 mV (project row) | model and extracted | D8 |
 | Model decisions differing outside the unresolved band | 27 C, every corner, edges 1 to 127 | 0 | 0 (project row) | model and extracted | D8 |
 | 4096-cycle model inaccuracy, trim word | -40 to 85 C, 1.62 to 1.98 V, either start | 0.60 C (tt and ff_hot) | 2 C (stretch), 3.0 C | model | D8 |
 | 4096-cycle model inaccuracy, exact trim | -40 to 85 C, 1.62 to 1.98 V, either start | 0.67 C (tt and ff_hot) | | model | D8 |
@@ -230,8 +230,18 @@ The mismatch rows of the sign-off configuration draw them at tt, ss_cold and
 ff_hot, and the curves and the contribution split below are taken at tt.
 Each sample is trimmed at 27 C and 1.8 V with its own trim word. The sample
 curves are plotted below with the curve without mismatch. With the same seeds
-the trimmed sigma at -40 C is 0.626 C at tt, 0.676 C at ss_cold and 0.593 C at
-ff_hot, and at 85 C 0.505, 0.513 and 0.475 C (CI).
+the trimmed sigma at -40 C is 0.650 C at tt, 0.689 C at ss_cold and 0.573 C at
+ff_hot, and at 85 C 0.390, 0.419 and 0.395 C (CI).
+
+The curves and the contribution split (runs D2 and D3) were made before the
+transmission gate of section 5.4 was added to lewt_power, and at tt they gave 0.626 C
+at -40 C, 0.505 C at 85 C and 3.14 C before trim, where the CI run gives
+0.650, 0.390 and 2.39 C. lewt_power is the first instance of the deck, so its
+two added transistors take the first draws of each seed and every later
+device draws a different value: each seed is a different sample now, and 30
+samples carry about 13 % of error in a sigma. The nominal ratio did not move
+(design notes, section 11.4). D2 and D3 were not run again on the present
+circuit.
 
 A sign-off sample sweeps only 1.8 V at -40, 25, 30 and 85 C, the points that
 its figures need. For the curves, `make datasheet` runs the deck of each D2
@@ -365,16 +375,16 @@ listed below (run D8).
 |---|---|---|---|
 | transistor count, 128 cycles at 27 C | 66 | 66 | 66 |
 | model count from the same start | 66 | 66 | 66 |
-| transistor balance (count) | +0.024 | +0.012 | +0.025 |
-| model balance (count) | +0.027 | +0.012 | +0.027 |
-| trajectory difference, model following the transistors' bits | 0.93 mV | 0.49 mV | 0.57 mV |
+| transistor balance (count) | +0.023 | +0.012 | +0.025 |
+| model balance (count) | +0.028 | +0.012 | +0.024 |
+| trajectory difference, model following the transistors' bits | 1.48 mV | 0.47 mV | 1.21 mV |
 | differing decisions outside the unresolved band | 0 | 0 | 0 |
-| unresolved band of out - vcm | 0 to +3.40 mV | -0.49 to +3.19 mV | -3.41 to 0 mV |
+| unresolved band of out - vcm | -0.06 to +0.67 mV | -0.49 to +3.18 mV | -3.41 to 0 mV |
 | bit delay t_bit | 74 ns | 105 ns | 56 ns |
 | tracking r_track | 26.2 kOhm | 29.7 kOhm | 22.6 kOhm |
-| amplifier gain | 4849 | 4801 | 4451 |
-| 4096-cycle inaccuracy, trim word | 0.60 C | 0.49 C | 0.60 C |
-| 4096-cycle inaccuracy, exact trim | 0.67 C | 0.56 C | 0.67 C |
+| amplifier gain | 4823 | 4802 | 4451 |
+| 4096-cycle inaccuracy, trim word | 0.60 C | 0.53 C | 0.60 C |
+| 4096-cycle inaccuracy, exact trim | 0.67 C | 0.59 C | 0.67 C |
 | DC ratio inaccuracy of the same sweeps, trim word | 0.58 C | 0.57 C | 0.77 C |
 | DC ratio inaccuracy of the same sweeps, exact trim | 0.65 C | 0.52 C | 0.77 C |
 
@@ -390,11 +400,13 @@ by a full step for a dozen periods. The trajectory figure is the largest
 difference of out - vg over edges 2 to 128. The transistor run resolves
 the comparator's threshold only to its unresolved band, the range of out -
 vcm from the lowest 0 decision to the highest 1 decision (or across the gap
-between them), taken out to the model's threshold of zero. The limit of
-3.0 mV lies under the narrowest band of the three corners (3.40 mV at tt),
-so a model state within it of the transistors' decides every bit that the
-run decides clearly. One missing transition charge is 75 to 99 fC, 27 to
-29 mV on C_int. A decision is counted as differing only where the
+between them), taken out to the model's threshold of zero. The limit of 3.0 mV was set
+under the narrowest band of the three corners in the first runs (3.40 mV at
+tt). The band depends on where one run's decisions fall, and since the
+wake-up fix the tt run leaves only -0.06 to +0.67 mV unresolved, so at tt
+the limit no longer lies under the band (design notes, section 11.5). It
+stays a ninth of one missing transition charge, which is 75 to 99 fC, 27 to
+29 mV on C_int, and the decisions are held by their own row. A decision is counted as differing only where the
 transistors' out - vcm lies outside the band, widened by the difference of
 the two states at that edge.
 
@@ -402,7 +414,7 @@ The 4096-cycle conversions use one trim at 27 C and 1.8 V of the same
 corner. The trim word is the integer offset that the logic subtracts, and
 the exact trim subtracts the unrounded offset of the 27 C count. Their
 error is plotted below with the trim word. The largest errors lie at -40 C
-and 1.62 V at tt and ff_hot and at 85 C at ss_cold.
+and 1.62 V at tt and ff_hot and at 80 C and 1.62 V at ss_cold.
 
 The model's figure at ff_hot sits 0.16 C under the DC figure of section 4,
 although the model converts the same front end. A single 4096-cycle

@@ -547,7 +547,9 @@ at 1.8 V.
 With the same 30 seeds, the trimmed sigma at -40 C is 0.626 C at tt, 0.676 C
 at ss_cold and 0.593 C at ff_hot, and at 85 C 0.505, 0.513 and 0.475 C
 (`signoff sim signoff/lewt.toml frontend_dc --corner C`, each corner alone).
-The worst, 0.676 C at ss_cold, meets 0.7 C with a margin of 3.5 percent.
+The worst, 0.676 C at ss_cold, met 0.7 C with a margin of 3.5 percent. These
+figures are from before the wake-up fix of section 11; the table of section
+11.4 gives them after it.
 
 ## 11 Wake-up at the high supply
 
@@ -662,9 +664,26 @@ whose benches hold lewt_power are listed below at the CI corners, from
 | conversion_128 | tt | ±2 | -0.376 | 0.624 |
 | start_offset | tt | ±2 | 0.624 | 0.624 |
 | active_current | tt | 25 uA | 15.7789 uA | 15.7858 uA |
+| mismatch_m40 | tt | 0.7 C | 0.626 C | 0.650 C |
+| mismatch_m40 | ss_cold | 0.7 C | 0.676 C | 0.689 C |
+| mismatch_m40 | ff_hot | 0.7 C | 0.593 C | 0.573 C |
+| mismatch_p85 | tt | 0.7 C | 0.505 C | 0.390 C |
+| mismatch_p85 | ss_cold | 0.7 C | 0.513 C | 0.419 C |
+| mismatch_p85 | ff_hot | 0.7 C | 0.475 C | 0.395 C |
+| untrimmed_sigma | tt | none | 3.14 C | 2.39 C |
 
-The channel's DC ratio is unchanged (I_TEMP 503.75 nA and I_VBE 482.54 nA
-before and after). Its ones count moved by one, which is the quantization of
+The mismatch figures after the fix are from the clean-clone CI run of
+2026-12-23 (`bash .ci/run`, 29 minutes), the others from the runs above. The
+channel's DC ratio is unchanged (I_TEMP 503.75 nA and I_VBE 482.54 nA
+before and after).
+
+The mismatch sigmas moved although no matched device changed. lewt_power is
+the first instance of the frontend_dc deck, so its two added transistors
+take the first draws of each fixed seed and every device after them draws a
+different value: the 30 seeds are 30 other samples, and a sigma from 30
+samples carries about 13 % of its own error. The draws were not compared
+device by device. The worst, 0.689 C at ss_cold and -40 C, meets 0.7 C with
+a margin of 1.6 percent, against 3.5 percent before. Its ones count moved by one, which is the quantization of
 a 128-cycle conversion: over the three starts (on the threshold and 20 mV to
 either side) the count error took the values -0.376 and 0.624 both before and
 after, on different starts.
@@ -673,6 +692,38 @@ The three slowest crossings before the fix (fs_m40_198_high,
 ss_m40_198_high and ss_p85_198_high) are corners of
 signoff/lewt_crossing.toml, whose crossing_wakeup row holds the wake-up to
 45 us at all six of its corners.
+
+### 11.5 Model rows after the fix
+
+Run D8 of the datasheet was run again after the fix (`signoff sim
+signoff/lewt.toml model --corner C --at temp=27 --samples 0 -j 1 --out
+build/runs/model_C`), and gave the figures of the CI run below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trajectory_mv | 1.481 (edge 111) | 0.470 (edge 48) | 1.210 (edge 126) |
+| decisions_differing | 0 | 0 | 0 |
+| differing decisions inside the band | 2 | 0 | 1 |
+| unresolved band, mV | -0.06 to +0.67 | -0.49 to +3.18 | -3.41 to 0 |
+| model_agreement, count | 0 | 0 | 0 |
+| model_balance, count | +0.0046 | +0.0003 | -0.0018 |
+| inaccuracy_4096_c, trim word | 0.6034 | 0.5277 | 0.6034 |
+
+The channel run's start and the decisions that fall near the threshold
+moved with the wake-up. At tt the trajectory difference grew from 0.93 to
+1.48 mV, and the transistors' decisions leave only -0.06 to +0.67 mV of
+out - vcm unresolved, against 0 to +3.40 mV before. The limit of 3.0 mV was
+set under the narrowest band of the first runs (8.6), and at tt it now lies
+above the band, so a model state within the limit of the transistors' could
+decide a bit otherwise that the run decides clearly. model_decisions, which
+widens the band by the difference of the two states at each edge, counts no
+such decision at any corner, so the decisions are held by that row and
+model_trajectory holds the charge of each period, at a ninth of one missing
+transition charge (26.7 mV at tt). The limit was not changed. The planted
+fault gave 28.72 to 31.41 mV in the CI run.
+
+At ss_cold the 4096-cycle figure moved from 0.49 to 0.53 C, its worst point
+now at 80 C and 1.62 V.
 
 ## 12 Long conversions and the time step of the channel deck
 
