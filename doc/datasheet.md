@@ -105,9 +105,9 @@ condition is given. A worst value names the corner where it occurs.
 | Ratio slope | tt, 1.8 V, -40 to 85 C | 1.55e-3 per K | | extracted | D1 |
 | Inaccuracy after one-point trim | -40 to 85 C, 1.62 to 1.98 V | 0.77 C (ff_hot) | 3.0 C | extracted | D1 |
 | Inaccuracy after one-point trim | 0 to 70 C, 1.62 to 1.98 V | 0.36 C (ss_cold) | 1.5 C (stretch) | extracted | D1 |
-| Mismatch sigma after trim | tt, -40 C, 30 samples | 0.63 C | 0.7 C | extracted | D2 |
-| Mismatch sigma after trim | tt, 85 C, 30 samples | 0.50 C | 0.7 C | extracted | D2 |
-| Mismatch sigma before trim | tt, 27 C, 30 samples | 3.14 C | reported | extracted | D2 |
+| Mismatch sigma after trim | tt, -40 C, 30 samples | 0.65 C | 0.7 C | extracted | D2 |
+| Mismatch sigma after trim | tt, 85 C, 30 samples | 0.39 C | 0.7 C | extracted | D2 |
+| Mismatch sigma before trim | tt, 27 C, 30 samples | 2.39 C | reported | extracted | D2 |
 | Mismatch sigma after trim | -40 C, 30 samples at each of tt, ss_cold and ff_hot | 0.689 C (ss_cold) | 0.7 C | extracted | CI |
 | Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.419 C (ss_cold) | 0.7 C | extracted | CI |
 | Transfer departure after trim | -40 and 85 C against 27 C | 0.057 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
@@ -233,15 +233,14 @@ curves are plotted below with the curve without mismatch. With the same seeds
 the trimmed sigma at -40 C is 0.650 C at tt, 0.689 C at ss_cold and 0.573 C at
 ff_hot, and at 85 C 0.390, 0.419 and 0.395 C (CI).
 
-The curves and the contribution split (runs D2 and D3) were made before the
-transmission gate of section 5.4 was added to lewt_power, and at tt they gave 0.626 C
-at -40 C, 0.505 C at 85 C and 3.14 C before trim, where the CI run gives
-0.650, 0.390 and 2.39 C. lewt_power is the first instance of the deck, so its
-two added transistors take the first draws of each seed and every later
-device draws a different value: each seed is a different sample now, and 30
-samples carry about 13 % of error in a sigma. The nominal ratio did not move
-(design notes, section 11.4). D2 and D3 were not run again on the present
-circuit.
+Runs D2 and D3 were made again on 2026-12-23 on the present circuit, and
+D2 gives the figures of the CI run at tt. Before the transmission gate of
+section 5.4 was added to lewt_power, the same seeds gave 0.626 C at -40 C,
+0.505 C at 85 C and 3.14 C before trim at tt. lewt_power is the first
+instance of the deck, so its added transistors take the first draws of each
+seed and every later device draws a different value: each seed is a
+different sample now, and 30 samples carry about 13 % of error in a sigma.
+The nominal ratio did not move (design notes, section 11.4).
 
 A sign-off sample sweeps only 1.8 V at -40, 25, 30 and 85 C, the points that
 its figures need. For the curves, `make datasheet` runs the deck of each D2
@@ -274,10 +273,11 @@ The table uses an exact trim, in which the reading at 27 C and 1.8 V is set
 to 27 C, in place of the integer trim word. The rounding of the word alone
 spreads the trimmed error uniformly over one count (0.045 C sigma) and would
 enter every group again. With the exact trim the moves of the groups add up
-to the move of all devices together within 0.021 C at -40 C and 0.014 C at
-85 C in every seed. The root sum of squares still falls below the sigma of
-all devices, because over 30 draws the groups' errors are correlated by
-chance. A sigma from 30 samples carries a standard error of about 13 %.
+to the move of all devices together within 0.046 C at -40 C and 0.020 C at
+85 C in every seed. The root sum of squares of the groups lies above the
+sigma of all devices (0.675 against 0.637 C at -40 C), because over 30 draws
+the groups' errors are correlated by chance, here partly cancelling. A sigma
+from 30 samples carries a standard error of about 13 %.
 
 The sigma of each group's trimmed error is listed below. Each group row is 30
 runs with seeds 1 to 30 (run D3), and the rows of all devices are the 30
@@ -285,24 +285,27 @@ samples of run D2.
 
 | Group | Instances | Sigma at -40 C | Sigma at 85 C |
 |---|---|---|---|
-| pnp Q1 and Q8 | 9 | 0.193 C | 0.128 C |
-| pnp Q2 (VBE branch) | 1 | 0.011 C | 0.016 C |
-| R1 and R2, with dummies | 43 | 0.003 C | 0.008 C |
-| core mirror M1 to M4, cascodes and dummies | 18 | 0.346 C | 0.295 C |
-| bank copies MT and MV, cascodes and dummies | 12 | 0.142 C | 0.140 C |
-| NMOS return NR1 and NR2, with dummies | 6 | 0.050 C | 0.083 C |
-| loop amplifier input pairs and loads | 28 | 0.372 C | 0.238 C |
-| everything else | 93 | 0.002 C | 0.001 C |
-| root sum of squares of the groups | | 0.564 C | 0.432 C |
-| all devices, exact trim | | 0.635 C | 0.491 C |
-| all devices, 4096-cycle trim word (the signed-off figure) | | 0.626 C | 0.505 C |
+| pnp Q1 and Q8 | 9 | 0.236 C | 0.163 C |
+| pnp Q2 (VBE branch) | 1 | 0.010 C | 0.014 C |
+| R1 and R2, with dummies | 43 | 0.003 C | 0.009 C |
+| core mirror M1 to M4, cascodes and dummies | 18 | 0.287 C | 0.233 C |
+| bank copies MT and MV, cascodes and dummies | 12 | 0.193 C | 0.145 C |
+| NMOS return NR1 and NR2, with dummies | 6 | 0.055 C | 0.090 C |
+| loop amplifier input pairs and loads | 28 | 0.526 C | 0.320 C |
+| everything else | 97 | 0.002 C | 0.001 C |
+| root sum of squares of the groups | | 0.675 C | 0.462 C |
+| all devices, exact trim | | 0.637 C | 0.399 C |
+| all devices, 4096-cycle trim word (the signed-off figure) | | 0.650 C | 0.390 C |
 
 The loop amplifiers and the core mirror give most of the spread. At -40 C
-the core mirror's 0.35 C is well above the 0.13 C that the error budget of
-the LEWT architecture (section 4) allocates to it, and the loop amplifiers'
-0.37 C is above their 0.29 C. The pnp pair (0.19 C), the bank copies with the
-NMOS return (0.15 C together) and the resistors stay within their
-allocations.
+the loop amplifiers' 0.53 C is well above the 0.29 C that the error budget
+of the LEWT architecture (section 4) allocates to them, and the core
+mirror's 0.29 C is above its 0.13 C. The pnp pair (0.24 C) sits just above
+its 0.22 C, and the bank copies with the NMOS return (0.20 C together) and
+the resistors stay within their allocations. With the seeds' draws moved by
+lewt_power's added transistors, the amplifiers' share grew from 0.37 C and
+the mirror's fell from 0.35 C; with 30 samples the split between the two is
+not resolved better than that.
 
 ### 6.2 Device groups
 

@@ -450,12 +450,20 @@ bench's wall time of about 3.5 minutes where the fault pass has the cores.
 ## 9 Mismatch against its budget
 
 `make datasheet` also ran the front end with one device group's mismatch at a
-time (datasheet, section 6.1). At -40 C the core mirror gives 0.35 C sigma and
+time (datasheet, section 6.1). At -40 C the core mirror gave 0.35 C sigma and
 the loop amplifiers 0.37 C, against 0.13 C and 0.29 C in the architecture's
-error budget, while the total of 0.63 C meets the 0.7 C limit. The pnp pair,
-the bank copies, the NMOS return and the resistors stay within their
+error budget, while the total of 0.63 C met the 0.7 C limit. The pnp pair,
+the bank copies, the NMOS return and the resistors stayed within their
 allocations. No change was made. A larger core mirror and larger amplifier
 loads would be the next step if margin is needed.
+
+After the wake-up fix of section 11 the same seeds draw different samples,
+and the split was run again on 2026-12-23 (`make datasheet
+DATASHEET_STEPS="model mismatch groups"`, runs D2, D3 and D7): the loop
+amplifiers give 0.53 C, the core mirror 0.29 C and the pnp pair 0.24 C
+(allocation 0.22 C) of a total of 0.650 C at tt. With ss_cold at 0.689 C
+(CI) the margin is now 1.6 % of the limit, and the amplifiers' input pairs
+are the first place to spend area if the samples move again.
 
 ## 10 Benches
 
