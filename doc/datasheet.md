@@ -40,6 +40,8 @@ made by the command shown and kept in its folder.
 
 The tables that the plots draw are written to build/datasheet/tables by
 doc/plots/datasheet.sh.
+Runs D2, D3, D5 and D7 were last made on 2026-12-23, on the present
+circuit.
 
 ## 2 Ports
 
@@ -110,7 +112,7 @@ condition is given. A worst value names the corner where it occurs.
 | Mismatch sigma before trim | tt, 27 C, 30 samples | 2.39 C | reported | extracted | D2 |
 | Mismatch sigma after trim | -40 C, 30 samples at each of tt, ss_cold and ff_hot | 0.689 C (ss_cold) | 0.7 C | extracted | CI |
 | Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.419 C (ss_cold) | 0.7 C | extracted | CI |
-| Transfer departure after trim | -40 and 85 C against 27 C | 0.057 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
+| Transfer departure after trim | -40 and 85 C against 27 C | 0.059 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
 | Converted less DC ratio, residue-corrected 128 cycles | each corner at its own temperature | +0.130 C (ss_cold) | ±0.25 C (project row) | extracted | CI |
 | Count error, 128 cycles | tt at -40, 27 and 85 C | 0.62 count (27 C) | ±2 count | extracted | CI |
 | Count error, 128 cycles | each corner at its own temperature | 0.62 count (tt) | ±2 count | extracted | CI |
@@ -181,9 +183,9 @@ The departures are listed below.
 
 | Corner | -40 C | 85 C |
 |---|---|---|
-| tt | +0.018 C | -0.041 C |
-| ss_cold | +0.057 C | -0.046 C |
-| ff_hot | +0.014 C | -0.031 C |
+| tt | +0.017 C | -0.041 C |
+| ss_cold | +0.059 C | -0.046 C |
+| ff_hot | +0.023 C | -0.011 C |
 
 ### 5.4 Wake-up
 
