@@ -36,7 +36,7 @@ made by the command shown and kept in its folder.
 | D7 | `signoff sim signoff/lewt.toml model --corner C --out build/datasheet/model_C`, C = tt, ss_cold, ff_hot | build/datasheet/model_C |
 | D8 | `signoff sim signoff/lewt.toml model --corner C --at temp=27 --samples 0 -j 1 --out build/runs/model_C`, C = tt, ss_cold, ff_hot, outside `make datasheet`, run again on 2026-12-23 after the wake-up fix | build/runs/model_C |
 | D9 | `JOBS=3 make crossings`, outside `make datasheet`; its table is doc/crossings.md | build/crossings |
-| D10 | `JOBS=6 CYCLES=4096 make long-conversions`, outside `make datasheet`; its table is doc/long_conversions.md | build/long |
+| D10 | `JOBS=9 CYCLES=4096 make long-conversions`, outside `make datasheet`, run on 2026-12-23; its table is doc/long_conversions.md | build/long |
 
 The tables that the plots draw are written to build/datasheet/tables by
 doc/plots/datasheet.sh.
@@ -114,6 +114,7 @@ condition is given. A worst value names the corner where it occurs.
 | Mismatch sigma after trim | 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.419 C (ss_cold) | 0.7 C | extracted | CI |
 | Transfer departure after trim | -40 and 85 C against 27 C | 0.059 C (ss_cold) | 0.5 C (project row) | extracted | D5 |
 | Converted less DC ratio, residue-corrected 128 cycles | each corner at its own temperature | +0.130 C (ss_cold) | ±0.25 C (project row) | extracted | CI |
+| Converted less DC ratio after trim, 4096 cycles | tt, ss_cold, ff_hot at -40 and 85 C against 27 C | 0.12 C (ss_cold, -40 C) | | extracted | D10 |
 | Count error, 128 cycles | tt at -40, 27 and 85 C | 0.62 count (27 C) | ±2 count | extracted | CI |
 | Count error, 128 cycles | each corner at its own temperature | 0.62 count (tt) | ±2 count | extracted | CI |
 | Count error, 128 cycles | 27 C at every corner | 0.66 count (ss_cold) | ±2 count | extracted | CI |
@@ -186,6 +187,27 @@ The departures are listed below.
 | tt | +0.017 C | -0.041 C |
 | ss_cold | +0.059 C | -0.046 C |
 | ff_hot | +0.023 C | -0.011 C |
+
+The 4096-cycle conversion was also run on transistors, with the logic built
+for N = 4096, at the three corners at -40, 27 and 85 C (run D10, 9 ngspice
+runs at a 5 ns Gear step). Its count lies -0.4 to +1.6 above 4096 times the
+DC ratio of the same deck's front-end copy, and its residue-corrected
+departure, the converted ratio less the DC ratio scaled to 4096 cycles, lies
+between -0.13 and +1.27 counts. After the trim at 27 C the departure moves a
+reading by at most 0.12 C (ss_cold, -40 C). The model counts of section 7
+lie within one count of these counts, and the transfer bench's 4096
+delta_mu within 0.50 count of the departures (design notes, section 12.5).
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, count (4096 x DC ratio) | 1664 (1662.9) | 2093 (2092.0) | 2458 (2458.4) |
+| ss_cold, count (4096 x DC ratio) | 1663 (1662.2) | 2091 (2090.9) | 2457 (2456.9) |
+| ff_hot, count (4096 x DC ratio) | 1665 (1663.4) | 2094 (2092.9) | 2460 (2459.6) |
+| tt, departure | +1.27 | +0.59 | +0.06 |
+| ss_cold, departure | +1.08 | +0.34 | -0.13 |
+| ff_hot, departure | +1.16 | +0.67 | +0.26 |
+
+TRAP20_SENTENCE
 
 ### 5.4 Wake-up
 
@@ -463,13 +485,14 @@ The items below are not covered by any simulation behind this datasheet.
 - The undrawn blocks. lewt_integrator, lewt_comparator and lewt_power are
   schematics with estimated wire loads. The drawn cells are extracted with
   capacitance only, without wire resistance.
-- 4096-cycle conversions on transistors. The transistor benches convert 128
-  cycles, and 4096-cycle conversions run on the real-number model only. The
-  model's transfer charges and C_int are taken at the corner's own supply
-  and carried to the other two supplies unchanged. q_run_start, vg_offset,
-  gain, r_track and t_bit are taken at 27 C and the corner's supply and
-  carried to every temperature and supply, cmp_offset is a default of zero,
-  and start_bit is run with both outcomes (section 7).
+- 4096-cycle conversions on transistors at other points. They ran at the
+  three CI corners at -40, 27 and 85 C only (run D10), and the 4096-cycle
+  figures over the full grid run on the real-number model. The model's
+  transfer charges and C_int are taken at the corner's own supply and
+  carried to the other two supplies unchanged. q_run_start, vg_offset, gain,
+  r_track and t_bit are taken at 27 C and the corner's supply and carried to
+  every temperature and supply, cmp_offset is a default of zero, and
+  start_bit is run with both outcomes (section 7).
 - The transfer error between the three simulated temperatures.
 - Mismatch at the other crossings. The mismatch samples run at tt, ss_cold
   and ff_hot, their sigma is taken at 1.8 V, and they hold the front end

@@ -912,36 +912,44 @@ gave -0.1877 C (residue +0.374 count); that run is not one of the row's.
 
 ### 12.5 Model and transfer bench against the long conversion
 
-The model bench was run once at each corner (`signoff sim signoff/lewt.toml
-model --corner C --samples 0 -j 1`, 308, 293 and 300 s), and its 4096-cycle
-model was run on the parameter files that it wrote at the corner's own supply
-(`vvp -n model_4096.vvp +lewt_params=params_V_T.txt` in the run folder, 27 C
-being outside its 5 C grid). The table compares it with the transistors: the
-count of the full 5 ns run where one exists, else 4096 times the DC ratio
-plus the 5 ns departure of section 2.
+The model bench was run at each corner on the present circuit, after the
+wake-up fix (`make datasheet DATASHEET_STEPS="model mismatch groups"`, run D7
+of the datasheet, on 2026-12-23), and its 4096-cycle model was run on the
+parameter files that it wrote at the corner's own supply (`vvp -n
+model_4096.vvp +lewt_params=params_V_T.txt` in the run folder), with the
+channel run's start_bit and with the other. The front-end currents of those
+files give the DC ratios of the long runs' front-end copies within 3e-6 at
+all nine points. The transfer bench was run at the same time (`make
+datasheet DATASHEET_STEPS=transfer`, run D5). The table compares both with
+the full 5 ns transistor conversions of section 12.1 (make long-conversions
+of 2026-12-23, doc/long_conversions.md).
 
-| Corner | Temp (C) | Transistors, 5 ns | Model | Model less transistors |
-|---|---|---|---|---|
-| tt      | -40 | 1664.2 | 1664 | -0.2 |
-| tt      | 27  | 2093   | 2093 | 0    |
-| tt      | 85  | 2458.4 | 2459 | +0.6 |
-| ss_cold | -40 | 1663.3 | 1663 | -0.3 |
-| ss_cold | 27  | 2091   | 2091 | 0    |
-| ss_cold | 85  | 2457.1 | 2457 | -0.1 |
-| ff_hot  | -40 | 1664.6 | 1664 | -0.6 |
-| ff_hot  | 27  | 2093.6 | 2094 | +0.4 |
-| ff_hot  | 85  | 2459.7 | 2460 | +0.3 |
+| Corner | Temp (C) | Transistor count | Model count (other start_bit) | Model less transistors | Transistor departure | Transfer bench, 4096 delta_mu | Transfer less departure |
+|---|---|---|---|---|---|---|---|
+| tt      | -40 | 1664 | 1664        | 0  | +1.27 | +0.93 | -0.34 |
+| tt      | 27  | 2093 | 2093        | 0  | +0.59 | +0.82 | +0.23 |
+| tt      | 85  | 2458 | 2459        | +1 | +0.06 | +0.56 | +0.50 |
+| ss_cold | -40 | 1663 | 1663        | 0  | +1.08 | +0.75 | -0.33 |
+| ss_cold | 27  | 2091 | 2091        | 0  | +0.34 | +0.37 | +0.03 |
+| ss_cold | 85  | 2457 | 2457        | 0  | -0.13 | +0.08 | +0.21 |
+| ff_hot  | -40 | 1665 | 1664        | -1 | +1.16 | +0.85 | -0.31 |
+| ff_hot  | 27  | 2094 | 2093 (2094) | -1 | +0.67 | +0.71 | +0.04 |
+| ff_hot  | 85  | 2460 | 2460        | 0  | +0.26 | +0.64 | +0.38 |
 
-The model is within one count at every point, and the transfer bench's
-prediction within 0.55 count (section 12.2). The committed tt parameters
-(rtl/tb/params) give the same tt counts, 1664, 2093 and 2459. Neither the
-model nor its bench needs a change for this: its channel deck already runs
-at the 5 ns Gear step and its transfer runs at 2 ns. The model bench runs also
-gave model_agreement 0 counts and model_balance +0.0029, +0.0002 and +0.0012
-count at tt, ss_cold and ff_hot.
+The model is within one count of the transistors at every point, and the
+transfer bench's prediction within 0.50 count of the residue-corrected
+departure. A single conversion's count carries up to one count of the
+charge left on C_int, so the two points at one count (tt at 85 C and
+ff_hot at -40 C) lie 0.54 and 0.56 count from the transistors' 4096 times
+the DC ratio plus their departure. Neither the model nor its bench needed a
+change for this: the model's channel deck already ran at the 5 ns Gear step
+and its transfer runs at 2 ns. The model bench runs gave model_agreement 0
+counts and model_balance +0.0046, +0.0003 and -0.0018 count at tt, ss_cold
+and ff_hot, the figures of the CI run of 2026-12-23.
 
 After the 27 C trim the 5 ns departures move a reading by at most 0.12 C
-(ss_cold, -40 C) over the range, against the -0.84 to -2.67 C that the 20 ns
+over the range (ss_cold at -40 C, +0.74 count against 27 C), against the
+transfer row's bound of 0.5 C and the -0.84 to -2.67 C that the 20 ns
 counts implied in R24.
 
 ### 12.6 Not run
