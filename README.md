@@ -189,9 +189,10 @@ is not part of `make check`.
 ss_cold and ff_hot at -40, 27 and 85 C, at the 5 ns Gear step and at the
 20 ns trapezoidal step, one ngspice run a job (JOBS, default 4), and rewrites
 doc/long_conversions.md with each count, 4096 times the DC ratio and the
-residue-corrected departure. A run takes about 65 minutes at 5 ns on a loaded
-machine, and CYCLES=400 gives the departure alone in about 9. It is not part
-of `make check`.
+residue-corrected departure. With JOBS=9 on 8 cores a 5 ns run took 94 to
+116 minutes and a 20 ns run 49 to 68, 170 minutes in all, and CYCLES=400
+gives the departure alone in about 9 minutes a run. It is not part of `make
+check`.
 `make datasheet` reruns the datasheet's curves (front end at the three
 corners, mismatch samples and one device group at a time, noise estimate,
 transfer, wake-up and the model bench) into build/datasheet and redraws the

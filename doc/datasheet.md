@@ -189,8 +189,8 @@ The departures are listed below.
 | ff_hot | +0.023 C | -0.011 C |
 
 The 4096-cycle conversion was also run on transistors, with the logic built
-for N = 4096, at the three corners at -40, 27 and 85 C (run D10, 9 ngspice
-runs at a 5 ns Gear step). Its count lies -0.4 to +1.6 above 4096 times the
+for N = 4096, at the three corners at -40, 27 and 85 C (9 ngspice runs of
+run D10 at a 5 ns Gear step). Its count lies -0.4 to +1.6 above 4096 times the
 DC ratio of the same deck's front-end copy, and its residue-corrected
 departure, the converted ratio less the DC ratio scaled to 4096 cycles, lies
 between -0.13 and +1.27 counts. After the trim at 27 C the departure moves a
@@ -207,7 +207,10 @@ delta_mu within 0.50 count of the departures (design notes, section 12.5).
 | ss_cold, departure | +1.08 | +0.34 | -0.13 |
 | ff_hot, departure | +1.16 | +0.67 | +0.26 |
 
-TRAP20_SENTENCE
+Run D10 also made the same 9 conversions at the 20 ns trapezoidal step that
+the channel deck first used. They count up to 17.8 above 4096 times the DC ratio (ss_cold, -40 C), because that
+step moves the modulator's two transition charges apart (design notes,
+section 12.3.1). The benches therefore run the channel at the 5 ns Gear step.
 
 ### 5.4 Wake-up
 

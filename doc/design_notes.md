@@ -737,33 +737,48 @@ now at 80 C and 1.62 V.
 
 ### 12.1 Result
 
-The 4096-cycle channel conversion follows the DC ratio within about 1.3
-counts at every corner and temperature once it is simulated at a 5 ns Gear
-step. The larger excess of design review case R24 (up to +17.8 counts) came
-from the channel deck's 20 ns trapezoidal step, which moves the two
-transition charges of the modulator apart by about 3 fC a pair at tt and
-27 C. The circuit needs no change. The channel deck now runs at the 5 ns Gear
-step of model_channel.sp, and a new project row (departure) holds the
-converted ratio to the DC ratio on that step.
+The 4096-cycle channel conversion follows the DC ratio within 1.6 counts at
+every corner and temperature once it is simulated at a 5 ns Gear step, and
+its residue-corrected departure lies between -0.13 and +1.27 counts. The
+larger excess of design review case R24 (up to +17.8 counts) came from the
+channel deck's 20 ns trapezoidal step, which moves the two transition
+charges of the modulator apart by about 3 fC a pair at tt and 27 C. The
+circuit needs no change. The channel deck now runs at the 5 ns Gear step of
+model_channel.sp, and a project row (departure) holds the converted ratio to
+the DC ratio on that step.
 
-The full conversions below were run with `signoff sim` on
-signoff/long/lewt_long.toml, with the extracted bias core and mirror bank and
-the schematics of lewt_power, lewt_integrator and lewt_comparator (the run
-folders' cells.spice). The count is the logic's result and the DC ratio is the
-front-end copy's (long_ratio.sp).
+The full conversions below were made by `JOBS=9 CYCLES=4096 make
+long-conversions` on 2026-12-23 (18 conversions and 9 DC ratios, all with
+exit status 0; doc/long_conversions.md is its table). They run `signoff sim`
+on signoff/long/lewt_long.toml with the extracted bias core and mirror bank
+and the schematics of lewt_power, lewt_integrator and lewt_comparator, after
+the wake-up fix of section 11. The count is the logic's result, the excess
+is the count less 4096 times the DC ratio of the front-end copy
+(long_ratio.sp), and the departure is the residue-corrected figure of
+section 12.2.
 
-| Corner | Temp (C) | 4096 x DC ratio | Excess at 20 ns trap. (R24) | Count at 5 ns Gear | Excess | Run time |
+| Corner | Temp (C) | 4096 x DC ratio | 20 ns trap.: count, excess | R24 excess, channel deck | 5 ns Gear: count, excess | 5 ns departure |
 |---|---|---|---|---|---|---|
-| tt      | 27 | 2092.03 | +5.0  | 2093 | +1.0 | 65.5 min |
-| ss_cold | 27 | 2090.93 | +17.1 | 2091 | +0.1 | 65.8 min |
-| ff_hot  | 27 | 2092.93 | +9.1  | stopped at period 150 | | |
+| tt      | -40 | 1662.9 | 1669, +6.1  | +6.1  | 1664, +1.1 | +1.27 |
+| tt      | 27  | 2092.0 | 2097, +5.0  | +5.0  | 2093, +1.0 | +0.59 |
+| tt      | 85  | 2458.4 | 2458, -0.4  | -0.4  | 2458, -0.4 | +0.06 |
+| ss_cold | -40 | 1662.2 | 1680, +17.8 | +17.8 | 1663, +0.8 | +1.08 |
+| ss_cold | 27  | 2090.9 | 2108, +17.1 | +17.1 | 2091, +0.1 | +0.34 |
+| ss_cold | 85  | 2456.9 | 2458, +1.1  | +0.1  | 2457, +0.1 | -0.13 |
+| ff_hot  | -40 | 1663.4 | 1664, +0.6  | +0.6  | 1665, +1.6 | +1.16 |
+| ff_hot  | 27  | 2092.9 | 2102, +9.1  | +9.1  | 2094, +1.1 | +0.67 |
+| ff_hot  | 85  | 2459.6 | 2467, +7.4  | +7.4  | 2460, +0.4 | +0.26 |
 
-The ff_hot run was stopped at period 150 of 4096 at 15:56, when it ran at
-about 30 periods a minute on the shared machine and could not have finished
-before the others, to free its core for the shorter runs of section 2. The
-other seven corner and temperature points were not run for 4096 cycles at
-either step. The run times are wall times with 7 to 12 ngspice runs of other
-work on the 8 cores.
+The long deck at 20 ns repeats the channel deck's counts of R24 at eight of
+the nine points and differs by one count at ss_cold and 85 C, so it stands
+for the channel deck. At 20 ns the departure reaches +17.90 counts; at 5 ns
+it stays under 1.3 counts. At tt and 85 C both steps count 2458; why the
+20 ns error vanishes at that one point was not looked into.
+
+With 9 runs on the 8 cores, and for their first 50 minutes the datasheet's
+model, mismatch and transfer runs beside them, a 5 ns conversion took 94 to
+116 minutes and a 20 ns conversion 49 to 68 minutes; the whole target took
+170 minutes.
 
 ### 12.2 Residue-corrected departure
 
@@ -777,9 +792,16 @@ residue stays small and the corner spread of C_int (taken as the drawn
 0.01 count. Over 400 periods this resolves about 0.02 count per 4096, or
 5e-6 in the ratio.
 
-The table lists each point at both steps, from runs of 400 periods (the full
-run where one exists), beside the transfer bench's prediction (4096 times its
-delta_mu) and the 20 ns excess of R24.
+Before the full runs of section 12.1, each point was first taken from runs
+of 400 periods; the full runs now give the departures of every point
+(section 12.1), and the transfer bench is compared with them in section
+12.5. The earlier table is kept below. It lists each point at both steps,
+from the 400-period runs (the full run where one then existed), beside the
+transfer bench's prediction of that time (4096 times its delta_mu) and the
+20 ns excess of R24. Those runs were made in a worktree of this work that
+may not have held the wake-up fix of section 11; which one it held is not
+recorded. Against the full runs their 5 ns departures differ by 0 to
+0.29 count.
 
 | Corner | Temp (C) | 20 ns trap. | 5 ns Gear | Transfer bench | R24, 20 ns count |
 |---|---|---|---|---|---|
@@ -807,8 +829,8 @@ for the full runs. The transfer figures are from `signoff sim
 signoff/lewt.toml transfer --corner C --samples 0`, which printed delta_mu of
 0.00023, 0.000203 and 0.000139 at tt, 0.000182, 0.000093 and 0.000021 at
 ss_cold, and 0.000213, 0.000191 and 0.000143 at ff_hot (-40, 27, 85 C).
-Every table of this section is also in doc/long_conversions.md, which
-benches/post/long_conversion.tcl writes from the run folders.
+doc/long_conversions.md, which benches/post/long_conversion.tcl writes from
+the run folders, now holds the full runs of section 12.1 and not this table.
 
 ### 12.3 Notes
 
@@ -952,11 +974,16 @@ over the range (ss_cold at -40 C, +0.74 count against 27 C), against the
 transfer row's bound of 0.5 C and the -0.84 to -2.67 C that the 20 ns
 counts implied in R24.
 
-### 12.6 Not run
+### 12.6 What was run and what was not
 
-- 4096-cycle conversions at -40 and 85 C at any corner, at either step, and
-  at ff_hot and 27 C (stopped at period 150). Their departures come from the
-  400-period runs of section 2.
-- The 4096-cycle 20 ns runs in the long deck. The 20 ns figures of R24 were
-  reproduced by 400-period windows at 27 C only.
-- `signoff run`, `.ci/run` and `make check`.
+Run: the 18 full conversions and 9 DC ratios of section 12.1, the model and
+transfer benches of section 12.5 at the three corners, and the clean-clone
+CI run of 2026-12-23 (README, section Results), whose departure row gave
++0.0995, +0.1302 and -0.0341 C at tt, ss_cold and ff_hot against ±0.25 C.
+
+Not run:
+- 4096-cycle conversions on transistors at the other supplies and at the
+  crossings of `make crossings`, and with mismatch samples.
+- 4096-cycle conversions at steps other than 5 ns Gear and 20 ns
+  trapezoidal; the 5 ns step was not checked against a finer one at 4096
+  cycles.
