@@ -56,7 +56,9 @@ figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
 and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 29 minutes
 on 8 cores: 20.2 minutes in the specification pass of signoff/lewt.toml and
-7.6 in its four planted faults.
+7.6 in its four planted faults. A second clean-clone run on 2026-12-24, of a
+later commit that changed documents only, gave the same figures in 26
+minutes (17.8 and 7.1).
 The model bench, about 3 minutes a run alone, runs twice at each corner and
 three more times for each of the two faults that its rows catch. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
