@@ -205,9 +205,9 @@ that covers it.
        (doc/long_conversions.md) at tt, ss_cold and ff_hot at -40, 27 and
        85 C at both steps: at 5 ns counts 1663 to 2460, -0.4 to +1.6 above
        4096 times the DC ratio, departures -0.13 to +1.27 counts; at 20 ns
-       the counts of R24 within one count, up to +17.8. The model counts within one
-       count and the transfer bench within 0.50 count of the 5 ns
-       conversions at all nine points (design notes, section 12.5).
+       the counts of R24 within one count, up to +17.8. The model counts
+       within one count and the transfer bench within 0.50 count of the
+       5 ns conversions at all nine points (design notes, section 12.5).
        departure in signoff/lewt.toml, a residue-corrected 128-cycle run at
        each CI corner: +0.0995, +0.1302 and -0.0341 C against ±0.25 C
        (CI run of 2026-12-23).

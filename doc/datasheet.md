@@ -197,20 +197,13 @@ between -0.13 and +1.27 counts. After the trim at 27 C the departure moves a
 reading by at most 0.12 C (ss_cold, -40 C). The model counts of section 7
 lie within one count of these counts, and the transfer bench's 4096
 delta_mu within 0.50 count of the departures (design notes, section 12.5).
-
-| Corner | -40 C | 27 C | 85 C |
-|---|---|---|---|
-| tt, count (4096 x DC ratio) | 1664 (1662.9) | 2093 (2092.0) | 2458 (2458.4) |
-| ss_cold, count (4096 x DC ratio) | 1663 (1662.2) | 2091 (2090.9) | 2457 (2456.9) |
-| ff_hot, count (4096 x DC ratio) | 1665 (1663.4) | 2094 (2092.9) | 2460 (2459.6) |
-| tt, departure | +1.27 | +0.59 | +0.06 |
-| ss_cold, departure | +1.08 | +0.34 | -0.13 |
-| ff_hot, departure | +1.16 | +0.67 | +0.26 |
+Each point's count and departure is listed in doc/long_conversions.md, the
+table that run D10 writes.
 
 Run D10 also made the same 9 conversions at the 20 ns trapezoidal step that
-the channel deck first used. They count up to 17.8 above 4096 times the DC ratio (ss_cold, -40 C), because that
-step moves the modulator's two transition charges apart (design notes,
-section 12.3.1). The benches therefore run the channel at the 5 ns Gear step.
+the channel deck first used. They count up to 17.8 above 4096 times the DC
+ratio (ss_cold, -40 C), because that step moves the modulator's two
+transition charges apart (design notes, section 12.3.1). The benches therefore run the channel at the 5 ns Gear step.
 
 ### 5.4 Wake-up
 

@@ -793,44 +793,19 @@ residue stays small and the corner spread of C_int (taken as the drawn
 5e-6 in the ratio.
 
 Before the full runs of section 12.1, each point was first taken from runs
-of 400 periods; the full runs now give the departures of every point
-(section 12.1), and the transfer bench is compared with them in section
-12.5. The earlier table is kept below. It lists each point at both steps,
-from the 400-period runs (the full run where one then existed), beside the
-transfer bench's prediction of that time (4096 times its delta_mu) and the
-20 ns excess of R24. Those runs were made in a worktree of this work that
-may not have held the wake-up fix of section 11; which one it held is not
-recorded. Against the full runs their 5 ns departures differ by 0 to
-0.29 count.
-
-| Corner | Temp (C) | 20 ns trap. | 5 ns Gear | Transfer bench | R24, 20 ns count |
-|---|---|---|---|---|---|
-| tt      | -40 | | +1.32 | +0.94 | +6.1  |
-| tt      | 27  | +5.01 | +0.60 | +0.83 | +5.0  |
-| tt      | 85  | | +0.04 | +0.57 | -0.4  |
-| ss_cold | -40 | | +1.09 | +0.75 | +17.8 |
-| ss_cold | 27  | +17.02 | +0.34 | +0.38 | +17.1 |
-| ss_cold | 85  | | +0.16 | +0.09 | +0.1  |
-| ff_hot  | -40 | | +1.24 | +0.87 | +0.6  |
-| ff_hot  | 27  | +8.02 | +0.63 | +0.78 | +9.1  |
-| ff_hot  | 85  | | +0.10 | +0.59 | +7.4  |
+of 400 periods (`JOBS=1 CORNERS=C TEMPS=T STEPS=S CYCLES=400
+signoff/long/run.sh`), in a worktree of this work that may not have held the
+wake-up fix of section 11; which one it held is not recorded. Their 5 ns
+departures lie within 0 to 0.29 count of the full runs'. The full runs
+replace them in every table here, and section 12.5 compares the transfer
+bench with the full runs.
 
 At tt and 27 C the departure is even over the conversion at both steps. At
-5 ns each block of about 128 periods of the full run gives +0.013 to +0.019
-count (+0.60 per 4096), and at 20 ns +0.141 to +0.167 count. The 20 ns
-windows reproduce the 20 ns counts of R24 at tt and ss_cold within 0.1 count,
-and at ff_hot within 1.1 counts, so the long deck stands for the channel
-deck. The transfer bench reproduces every 5 ns figure within 0.55 count.
-
-Runs: `JOBS=1 CORNERS=C TEMPS=T STEPS=S CYCLES=400 signoff/long/run.sh` for
-each point, and `signoff sim signoff/long/lewt_long.toml long_conversion
---corner C --at temp=27 --at long_gear=1 --at long_step=5e-9 --samples 0 -j 1`
-for the full runs. The transfer figures are from `signoff sim
-signoff/lewt.toml transfer --corner C --samples 0`, which printed delta_mu of
-0.00023, 0.000203 and 0.000139 at tt, 0.000182, 0.000093 and 0.000021 at
-ss_cold, and 0.000213, 0.000191 and 0.000143 at ff_hot (-40, 27, 85 C).
-doc/long_conversions.md, which benches/post/long_conversion.tcl writes from
-the run folders, now holds the full runs of section 12.1 and not this table.
+5 ns each block of about 128 periods of an earlier full run (`signoff sim
+signoff/long/lewt_long.toml long_conversion --corner tt --at temp=27 --at
+long_gear=1 --at long_step=5e-9 --samples 0 -j 1`) gave +0.013 to +0.019
+count (+0.60 per 4096), and each such block of the 400-period run at 20 ns
+gave +0.141 to +0.167 count.
 
 ### 12.3 Notes
 
@@ -961,9 +936,10 @@ of 2026-12-23, doc/long_conversions.md).
 The model is within one count of the transistors at every point, and the
 transfer bench's prediction within 0.50 count of the residue-corrected
 departure. A single conversion's count carries up to one count of the
-charge left on C_int, so the two points at one count (tt at 85 C and
-ff_hot at -40 C) lie 0.54 and 0.56 count from the transistors' 4096 times
-the DC ratio plus their departure. Neither the model nor its bench needed a
+charge left on C_int, so the three points at one count (tt at 85 C, ff_hot
+at -40 C, and ff_hot at 27 C with the measured start_bit) lie 0.54, 0.56 and
+0.6 count from the transistors' 4096 times the DC ratio plus their
+departure. Neither the model nor its bench needed a
 change for this: the model's channel deck already ran at the 5 ns Gear step
 and its transfer runs at 2 ns. The model bench runs gave model_agreement 0
 counts and model_balance +0.0046, +0.0003 and -0.0018 count at tt, ss_cold
