@@ -36,25 +36,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* A mismatch sample is judged only at -40, 27 and 85 C after the trim at 27 C
-* and 1.8 V, so it runs 1.8 V alone at -40 and 85 C and at 25 and 30 C, the
+* A mismatch sample is judged at 1.8 V after the trims at 27 C and at -20 C,
+* so it runs 1.8 V alone at -40, -20, 0, 60 and 85 C and at 25 and 30 C, the
 * points that the 27 C trim reads between. Under signoff's ngspice set-up
 * every point of a sweep restarts by gmin stepping, so the whole sweep would
-* cost twenty times as much.
+* cost four times as much.
 if mismatch_run > 0.5
   alter vdda dc = 1.8
   alter ven dc = 1.8
   alter vrun dc = 1.8
   alter vbit dc = 0
-  dc temp -40 85 125
-  wrdata sample_temp_ends.txt i(vsense) v(vcm)
+  dc temp -40 0 20
+  wrdata sample_temp_cold.txt i(vsense) v(vcm)
   dc temp 25 30 5
   wrdata sample_temp_middle.txt i(vsense) v(vcm)
+  dc temp 60 85 25
+  wrdata sample_temp_warm.txt i(vsense) v(vcm)
   alter vbit dc = 1.8
-  dc temp -40 85 125
-  wrdata sample_vbe_ends.txt i(vsense) v(vcm)
+  dc temp -40 0 20
+  wrdata sample_vbe_cold.txt i(vsense) v(vcm)
   dc temp 25 30 5
   wrdata sample_vbe_middle.txt i(vsense) v(vcm)
+  dc temp 60 85 25
+  wrdata sample_vbe_warm.txt i(vsense) v(vcm)
 else
   * sweeps: 1.8 V first, because the trim is taken there
   foreach supply 1.8 1.62 1.98

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] post model.tcl]
+source [file join [file dirname [info script]] post trim.tcl]
 
 namespace eval bench {
     variable root [pwd]
@@ -153,11 +154,17 @@ proc bench::icarus {name cycles} {
     return $path
 }
 
-# One model conversion, following the given bits when there are any. vvp's
-# output is kept beside the parameter file.
-proc bench::convert {vvp params cycles {edges 0} {follow {}}} {
+# One model conversion, following the given bits when there are any and with
+# the trim words {offset gain curvature} when they are given. vvp's output is
+# kept beside the parameter file.
+proc bench::convert {vvp params cycles {edges 0} {follow {}} {words {}}} {
     set arguments [list +lewt_params=$params]
     set log [file rootname $params]_$cycles
+    if {$words ne {}} {
+        lassign $words offset gain curvature
+        lappend arguments +offset=$offset +gain=$gain +curvature=$curvature
+        append log _words_[join $words _]
+    }
     if {$edges} { lappend arguments +edges }
     if {$follow ne {}} {
         lappend arguments +follow=[model::follow_string $follow]
@@ -169,6 +176,15 @@ proc bench::convert {vvp params cycles {edges 0} {follow {}}} {
     close $channel
     if {$code} { error "model run on [file tail $params] failed: [lindex [split $output \n] 0]" }
     model::read_conversion $output $cycles $edges
+}
+
+# Converter of trim::procedure on the model at each point's own parameters
+proc bench::trim_converter {vvp cycles requests} {
+    lmap request $requests {
+        lassign $request supply temp offset gain curvature
+        lindex [convert $vvp [params_name $supply [expr {round($temp)}]] $cycles 0 {} \
+            [list $offset $gain $curvature]] 4
+    }
 }
 
 # Parameter file of one operating point. A start given names the copy whose
@@ -286,6 +302,12 @@ proc bench::main {} {
     }
     set operating [linsert $grid end [list $trim_supply $trim_temp]]
     if {$supply != $trim_supply} { lappend operating [list $supply $channel_temp] }
+    foreach candidate $model::supplies {
+        foreach temp $trim::judged_temps {
+            set point [list $candidate [expr {round($temp)}]]
+            if {$point ni $operating} { lappend operating $point }
+        }
+    }
     foreach point $operating {
         lassign $point at_supply temp
         lassign [model::currents $sweep($at_supply) $temp] itemp ivbe
@@ -364,6 +386,10 @@ proc bench::main {} {
     lassign [model::worst $table 4] worst_supply worst_temp worst_count worst_reading worst_error
     lassign [model::worst $table_exact 4] exact_supply exact_temp exact_count exact_reading exact_error
 
+    # trim modes through the logic, from the channel run's start
+    set trim_errors [trim::errors [trim::procedure [list bench::trim_converter $vvp $long_cycles] \
+        $model::supplies]]
+
     # DC ratio of the same sweeps under both trims, for comparison
     set dc_rows {}
     foreach candidate $model::supplies {
@@ -419,6 +445,10 @@ proc bench::main {} {
     puts "decisions_differing = $decisions_resolved"
     puts "trim_word_start0 = [lindex $words 0]"
     puts "trim_word_start1 = [lindex $words 1]"
+    trim::print_table $trim_errors
+    foreach mode $trim::modes {
+        puts [format "trim_%s_4096_c = %.4f" $mode [trim::worst $trim_errors $mode]]
+    }
     puts [format "inaccuracy_4096_c = %.4f" [expr {abs($worst_error)}]]
     puts [format "inaccuracy_4096_exact_trim_c = %.4f" [expr {abs($exact_error)}]]
     puts [format "dc_inaccuracy_c = %.4f" [expr {abs([lindex $dc_word 4])}]]

@@ -11,30 +11,37 @@ module lewt_model_tb;
     parameter int N    = 128;
     parameter int WAKE = 64;
 
-    localparam time PERIOD = 1000;
+    localparam time PERIOD     = 1000;
+    localparam int  ARITHMETIC = 36;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
     logic               start = 1'b0;
     logic signed [9:0]  offset = '0;
+    logic signed [11:0] gain = '0;
+    logic               curvature = 1'b0;
     wire                modulator_bit;
     wire                en;
     wire                rst_int;
     wire                run;
     wire signed  [13:0] result;
+    wire         [3:0]  fraction;
     wire                ready;
 
     lewt_control #(.WAKE(WAKE), .N(N)) control (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .offset  (offset),
-        .\bit    (modulator_bit),
-        .en      (en),
-        .rst_int (rst_int),
-        .run     (run),
-        .result  (result),
-        .ready   (ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .offset    (offset),
+        .gain      (gain),
+        .curvature (curvature),
+        .\bit      (modulator_bit),
+        .en        (en),
+        .rst_int   (rst_int),
+        .run       (run),
+        .result    (result),
+        .fraction  (fraction),
+        .ready     (ready)
     );
 
     lewt_channel_model channel (
@@ -124,6 +131,24 @@ module lewt_model_tb;
         end
 
     // -------------------------------------------------------------------------
+    // Trim words
+    // -------------------------------------------------------------------------
+    // +offset=, +gain= and +curvature= set the words, zero by default.
+    int word = 0;
+
+    initial begin
+        if ($value$plusargs("offset=%d", word)) offset = 10'(word);
+        if ($value$plusargs("gain=%d", word)) gain = 12'(word);
+        if ($value$plusargs("curvature=%d", word)) curvature = word != 0;
+    end
+
+    // ones as the logic samples them
+    int ones = 0;
+
+    always @(negedge clk)
+        if (run) ones += modulator_bit;
+
+    // -------------------------------------------------------------------------
     // Result
     // -------------------------------------------------------------------------
     initial begin
@@ -132,17 +157,20 @@ module lewt_model_tb;
         @(posedge en);
         fork
             wait (ready);
-            #((WAKE + N + 8) * PERIOD);
+            #((WAKE + N + ARITHMETIC + 8) * PERIOD);
         join_any
         disable fork;
 
         // the last edge's state is printed 1 ns after ready rises
         #10;
         if (!ready)
-            $fatal(1, "lewt_model_tb: no ready within %0d cycles of en", WAKE + N + 8);
+            $fatal(1, "lewt_model_tb: no ready within %0d cycles of en", WAKE + N + ARITHMETIC + 8);
         if (edge_count != N)
             $fatal(1, "lewt_model_tb: %0d decision edges, expected %0d", edge_count, N);
-        $display("count = %0d", result);
+        if (offset == 0 && gain == 0 && !curvature && result != ones)
+            $fatal(1, "lewt_model_tb: result %0d with zero words, %0d ones", result, ones);
+        $display("count = %0d", ones);
+        $display("reading = %.4f", result + fraction / 16.0);
         $finish;
     end
 

@@ -11,10 +11,16 @@ proc scratch_folder {name} {
     return $folder
 }
 
-# Output that a command prints with puts, returned as text
+# Output that a command prints with puts to stdout, returned as text. Writes
+# to files go through.
 proc capture {args} {
     rename ::puts ::real_puts
-    proc ::puts {args} { append ::captured [lindex $args end] "\n" }
+    proc ::puts {args} {
+        set words [llength $args]
+        set to_file [expr {$words == 3 || ($words == 2 && [lindex $args 0] ne "-nonewline")}]
+        if {$to_file && [lindex $args end-1] ne "stdout"} { return [::real_puts {*}$args] }
+        append ::captured [lindex $args end] "\n"
+    }
     set ::captured ""
     set code [catch {uplevel 1 $args} message]
     rename ::puts {}

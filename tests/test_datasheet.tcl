@@ -328,11 +328,11 @@ test datasheet-7.6 {a curve deck with another sweep fails} -body {
     datasheet::curve_deck [string map {"1.8 1.62 1.98" "1.8 1.62"} $deck] 7
 } -returnCodes error -result {deck has no line 'foreach supply 1.8 1.62 1.98'}
 
-test datasheet-7.7 {a sample folder gives its four points at 1.8 V} -body {
+test datasheet-7.7 {a sample folder gives its seven points at 1.8 V} -body {
     set rows [dict get [datasheet::ratios [file join $root tests cases frontend sample_rising] 1.8] 1.8]
     list [lmap row $rows { lindex $row 0 }] \
         [format_list [datasheet::errors_at [file join $root tests cases frontend sample_rising] {-40 85}]]
-} -result {{-40.0 25.0 30.0 85.0} {-1.3301 1.1699}}
+} -result {{-40.0 -20.0 0.0 25.0 30.0 60.0 85.0} {-1.3301 1.1699}}
 
 test datasheet-7.8 {a sample folder holds no other supply} -body {
     datasheet::ratios [file join $root tests cases frontend sample_rising]

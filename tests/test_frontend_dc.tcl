@@ -12,7 +12,7 @@ scratch_folder tests
 set cases [file join $root tests cases frontend]
 
 proc figures {folder} {
-    set text [capture frontend_dc $folder]
+    set text [capture frontend_dc $folder [makeDirectory work_[incr ::works]]]
     set out {}
     foreach line [split $text "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set out $name $value }
@@ -71,7 +71,7 @@ test sample_missing {a sample without its 25 and 30 C points fails} -body {
 } -returnCodes error -match glob -result {missing data file*sample_vbe_middle.txt}
 
 test sample_garbled {a garbled sample field fails} -body {
-    frontend_dc [variant sample_rising sample_temp_ends.txt {{text} {string map {e-07 x-07} $text}}]
+    frontend_dc [variant sample_rising sample_temp_cold.txt {{text} {string map {e-07 x-07} $text}}]
 } -returnCodes error -match glob -result {garbled field*}
 
 test sample_temperatures {a sample at other temperatures fails} -body {
@@ -80,7 +80,7 @@ test sample_temperatures {a sample at other temperatures fails} -body {
     write_text [file join $folder sample_vbe_middle.txt] \
         [apply $shifted [read_text [file join $folder sample_vbe_middle.txt]]]
     frontend_dc $folder
-} -returnCodes error -result {sample sweep at -40.0 20.0 30.0 85.0 C, not -40, 25, 30 and 85 C}
+} -returnCodes error -result {sample sweep at -40.0 -20.0 0.0 20.0 30.0 60.0 85.0 C, not -40, -20, 0, 25, 30, 60 and 85 C}
 
 test sample_beside_sweep {full sweeps are read even beside sample files} -body {
     set folder [variant gain sweep_1.8_temp.txt {{text} {set text}}]

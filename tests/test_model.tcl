@@ -330,6 +330,18 @@ test model-2.10 {model run with a count beyond its cycles} -body {
     model::read_conversion "count = 9" 4 0
 } -returnCodes error -result {count 9 outside 0 to 4}
 
+test model-2.10a {model run that printed no reading} -body {
+    model::read_conversion "count = 3" 4 0
+} -returnCodes error -result {the model run printed no reading}
+
+test model-2.10b {model run with a garbled reading} -body {
+    model::read_conversion "count = 3\nreading = 3.O000" 4 0
+} -returnCodes error -result {garbled reading line 'reading = 3.O000'}
+
+test model-2.10c {reading with its fraction} -body {
+    lindex [model::read_conversion "count = 3\nreading = -2.6875" 4 0] 4
+} -result -2.6875
+
 test model-2.11 {channel run shorter than its cycles} -body {
     synthetic_run [file join $cases model channel] 9
 } -returnCodes error -result {8 clock edges after run rises, 9 expected}

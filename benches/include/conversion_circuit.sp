@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 * Included by conversion.sp for the 128-cycle logic and by long_conversion.sp
 * for the 4096-cycle logic, each of which gives the model ctl its own build.
-* Supplies, clock, reset and start, the logic in d_cosim with offset word
-* zero, the kit's buffers on the controls, the channel, and the start charge
-* on C_int.
+* Supplies, clock, reset and start, the logic in d_cosim with its trim words
+* zero, the kit's buffers on the controls, the channel, and the start charge on
+* C_int.
 * ------------------------------------------------------------------------------
 
 .include $ROOT/netlist/lewt_channel.spice
@@ -30,14 +30,18 @@ vrst      rst_n    0        pwl(0 0 2u 0 2.002u {vdd_digital})
 vstart    start    0        pwl(0 0 4.7u 0 4.702u {vdd_digital} 7.7u {vdd_digital} 7.702u 0)
 
 * ==============================================================================
-* Conversion-control logic, offset word zero
+* Conversion-control logic, offset and gain words zero, curvature term off
 * ==============================================================================
 
 abridge_in  [clk rst_n start bit] [d_clk d_rst_n d_start d_bit] to_digital
 aoffset     [low low low low low low low low low low] [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] to_digital
-actl        [d_clk d_rst_n d_start o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 d_bit]
+again       [low low low low low low low low low low low low]
++           [g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0] to_digital
+acurvature  [low] [curvature] to_digital
+actl        [d_clk d_rst_n d_start o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
++            g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 curvature d_bit]
 +           [d_en d_rst_int d_run d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4
-+            d_r3 d_r2 d_r1 d_r0 d_ready] ctl
++            d_r3 d_r2 d_r1 d_r0 d_f3 d_f2 d_f1 d_f0 d_ready] ctl
 abridge_out [d_en d_rst_int d_run d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4
 +            d_r3 d_r2 d_r1 d_r0 d_ready]
 +           [en_raw rst_int_raw run_raw r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 ready]

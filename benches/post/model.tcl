@@ -333,9 +333,10 @@ proc model::write_params {path comments values} {
 }
 
 # Count and edge states from the output of lewt_model_tb. Returns
-# {count v_int latches decisions}. At each of edges 1 to cycles, when the run
-# printed them, v_int holds the model's state, latches the bit that steered
-# the period just ended and decisions the model's own decision at the edge.
+# {count v_int latches decisions reading}. At each of edges 1 to cycles, when
+# the run printed them, v_int holds the model's state, latches the bit that
+# steered the period just ended and decisions the model's own decision at the
+# edge. reading is the logic's result with its fraction, in counts.
 proc model::read_conversion {text cycles {edges 1}} {
     set count {}
     set v_int {}
@@ -355,14 +356,18 @@ proc model::read_conversion {text cycles {edges 1}} {
         } elseif {[regexp {^count = (.*)$} $line -> value]} {
             if {![string is integer -strict $value]} { error "garbled count line '$line'" }
             set count $value
+        } elseif {[regexp {^reading = (.*)$} $line -> value]} {
+            if {![string is double -strict $value]} { error "garbled reading line '$line'" }
+            set reading [expr {double($value)}]
         }
     }
     if {$count eq {}} { error "the model run printed no count" }
     if {$count < 0 || $count > $cycles} { error "count $count outside 0 to $cycles" }
+    if {![info exists reading]} { error "the model run printed no reading" }
     if {$edges && [llength $v_int] != $cycles} {
         error "[llength $v_int] edges printed, $cycles expected"
     }
-    return [list $count $v_int $latches $decisions]
+    return [list $count $v_int $latches $decisions $reading]
 }
 
 # ------------------------------------------------------------------------------

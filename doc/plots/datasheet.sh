@@ -14,7 +14,7 @@ corners="tt ss_cold ff_hot"
 
 usage() {
     echo "usage: doc/plots/datasheet.sh [--plot-only] [step ...]"
-    echo "steps: frontend mismatch groups noise transfer wakeup layout model (default all)"
+    echo "steps: frontend mismatch groups noise transfer wakeup trim layout model (default all)"
     exit 1
 }
 
@@ -161,6 +161,15 @@ step_wakeup() {
         "$command" -e "final=$final; settle=$settle"
 }
 
+# trim modes through the logic, at the three corners with their samples
+step_trim() {
+    local count
+    count=$(samples)
+    run frontend_dc_trim signoff sim $config frontend_dc --corner tt,ss_cold,ff_hot --samples "$count" \
+        -j 3 --out $out/frontend_dc_trim
+    table trim $out/frontend_dc_trim $tables "$count"
+}
+
 step_layout() {
     ${MAKE:-make} pictures || fail "make pictures failed"
 }
@@ -190,12 +199,12 @@ steps=()
 for argument in "$@"; do
     case $argument in
         --plot-only) plot_only=1 ;;
-        frontend|mismatch|groups|noise|transfer|wakeup|layout|model) steps+=("$argument") ;;
+        frontend|mismatch|groups|noise|transfer|wakeup|trim|layout|model) steps+=("$argument") ;;
         *) usage ;;
     esac
 done
 if [[ ${#steps[@]} == 0 ]]; then
-    steps=(frontend mismatch groups noise transfer wakeup layout model)
+    steps=(frontend mismatch groups noise transfer wakeup trim layout model)
 fi
 
 for tool in signoff ngspice gnuplot tclsh; do

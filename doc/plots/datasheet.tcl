@@ -7,6 +7,7 @@ source [file join $datasheet_posts lewt.tcl]
 source [file join $datasheet_posts frontend_dc.tcl]
 source [file join $datasheet_posts transfer.tcl]
 source [file join $datasheet_posts wakeup.tcl]
+source [file join $datasheet_posts trim.tcl]
 
 namespace eval datasheet {
     variable supplies {1.8 1.62 1.98}
@@ -103,9 +104,9 @@ proc datasheet::ratios {folder {only {}}} {
     if {$only eq {}} { set only $supplies }
     set out {}
 
-    # a mismatch sample's folder holds 1.8 V at -40, 25, 30 and 85 C only
+    # a mismatch sample's folder holds 1.8 V at seven temperatures only
     if {![file exists [file join $folder sweep_1.8_temp.txt]]
-        && [file exists [file join $folder sample_temp_ends.txt]]} {
+        && [file exists [file join $folder sample_temp_cold.txt]]} {
         if {$only ne {1.8}} { error "$folder holds a mismatch sample, 1.8 V only" }
         return [dict create 1.8 [sample_sweep $folder]]
     }
@@ -607,6 +608,44 @@ proc datasheet::step_frontend {out tables} {
             [lewt::at_temp $mu -40] [lewt::at_temp $mu 27] [lewt::at_temp $mu 85] \
             [dict get $result word] $worst]
     }
+}
+
+# Trim modes through the logic at each corner: the largest error over supply
+# and the judged temperatures, and the sigma over the samples at each judged
+# temperature at 1.8 V. The logic runs are kept in work.
+proc datasheet::trim_summary {out work corners samples} {
+    set rows {}
+    foreach corner $corners {
+        set folder [run_folder $out frontend_dc $corner]
+        file mkdir [file join $work $corner]
+        set errors [trim::errors [trim::run [file join $work $corner] [ratios $folder]]]
+        set sample_errors {}
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            set sample [run_folder $out frontend_dc ${corner}_sample_$seed]
+            set scratch [file join $work ${corner}_sample_$seed]
+            file mkdir $scratch
+            lappend sample_errors [trim::errors [trim::run $scratch [ratios $sample 1.8]]]
+        }
+        foreach mode $trim::modes {
+            set row [list $mode $corner [format %.4f [trim::worst $errors $mode]]]
+            foreach temp $trim::judged_temps {
+                set values [lmap sample $sample_errors { dict get $sample $mode 1.8 $temp }]
+                lappend row [format %.4f [sigma $values]]
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc datasheet::step_trim {out tables samples} {
+    variable corners
+    set rows [trim_summary $out [file join $out trim_work] $corners $samples]
+    set columns "mode corner worst_c [join [lmap temp $trim::judged_temps {format sigma_%s_c [trim::temp_name $temp]}]]"
+    set text "# written by doc/plots/datasheet.sh from $out\n# $columns\n"
+    foreach row $rows { append text [join $row "  "] "\n" }
+    write_file [file join $tables trim_modes.txt] $text
+    puts -nonewline $text
 }
 
 # One folder a seed with the sample's deck, swept in full at 1.8 V

@@ -6,9 +6,10 @@
 
 module lewt_control_reset_tb;
 
-    localparam int  WAKE   = 64;
-    localparam int  N      = 4096;
-    localparam time PERIOD = 1000;
+    localparam int  WAKE       = 64;
+    localparam int  N          = 4096;
+    localparam time PERIOD     = 1000;
+    localparam int  ARITHMETIC = 36;
 
     // -------------------------------------------------------------------------
     // Device under test
@@ -18,11 +19,14 @@ module lewt_control_reset_tb;
     logic               rst_n = 1'bx;
     logic               start = 1'bx;
     logic        [9:0]  offset = 'x;
+    logic        [11:0] gain = 'x;
+    logic               curvature = 1'bx;
     logic               modulator_bit = 1'bx;
     logic               en;
     logic               rst_int;
     logic               run;
     logic signed [13:0] result;
+    logic        [3:0]  fraction;
     logic               ready;
 
     // The routed netlist has its parameters built in.
@@ -31,27 +35,30 @@ module lewt_control_reset_tb;
 `else
     lewt_control #(.WAKE(WAKE), .N(N)) dut (
 `endif
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .offset  (offset),
-        .\bit    (modulator_bit),
-        .en      (en),
-        .rst_int (rst_int),
-        .run     (run),
-        .result  (result),
-        .ready   (ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .offset    (offset),
+        .gain      (gain),
+        .curvature (curvature),
+        .\bit      (modulator_bit),
+        .en        (en),
+        .rst_int   (rst_int),
+        .run       (run),
+        .result    (result),
+        .fraction  (fraction),
+        .ready     (ready)
     );
 
     // -------------------------------------------------------------------------
     // Output check
     // -------------------------------------------------------------------------
     // Each output bit that is ever X or Z at a check counts once.
-    logic [17:0] outputs;
-    logic [17:0] unknown_mask = '0;
+    logic [21:0] outputs;
+    logic [21:0] unknown_mask = '0;
     int          checks = 0;
 
-    assign outputs = {en, rst_int, run, ready, result};
+    assign outputs = {en, rst_int, run, ready, result, fraction};
 
     task automatic check_outputs(input int count);
         repeat (count) begin
@@ -69,7 +76,7 @@ module lewt_control_reset_tb;
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
-    localparam int EXPECTED_CHECKS = 2 * (8 + 8 + 16 + (WAKE + N + 4) + 8);
+    localparam int EXPECTED_CHECKS = 2 * (8 + 8 + 16 + (WAKE + N + ARITHMETIC + 4) + 8);
 
     initial begin
         #300 clk = 1'b0;
@@ -87,6 +94,8 @@ module lewt_control_reset_tb;
         // inputs driven, reset held
         start = 1'b0;
         offset = 10'h2a5;
+        gain = 12'h9c3;
+        curvature = 1'b1;
         modulator_bit = 1'b0;
         check_outputs(8);
 
@@ -97,7 +106,7 @@ module lewt_control_reset_tb;
         // one conversion with a toggling bit
         start = 1'b1;
         fork
-            check_outputs(WAKE + N + 4);
+            check_outputs(WAKE + N + ARITHMETIC + 4);
             forever @(posedge clk) modulator_bit <= #20 ~modulator_bit;
         join_any
         disable fork;

@@ -6,9 +6,12 @@
 
 module lewt_control_tb;
 
-    localparam int  WAKE   = 64;
-    localparam int  N      = 4096;
-    localparam time PERIOD = 1000;
+    localparam int  WAKE       = 64;
+    localparam int  N          = 4096;
+    localparam time PERIOD     = 1000;
+    localparam int  C27        = 2091;
+    localparam int  CURVE_WORD = 1193;
+    localparam int  ARITHMETIC = 36;
 
     // -------------------------------------------------------------------------
     // Device under test
@@ -17,29 +20,35 @@ module lewt_control_tb;
     logic               rst_n = 1'b0;
     logic               start = 1'b0;
     logic signed [9:0]  offset = '0;
+    logic signed [11:0] gain = '0;
+    logic               curvature = 1'b0;
     wire                modulator_bit;
     wire                en;
     wire                rst_int;
     wire                run;
     wire signed  [13:0] result;
+    wire         [3:0]  fraction;
     wire                ready;
 
     // The routed netlist has its parameters built in.
 `ifdef GATE_LEVEL
     lewt_control dut (
 `else
-    lewt_control #(.WAKE(WAKE), .N(N)) dut (
+    lewt_control #(.WAKE(WAKE), .N(N), .C27(C27), .CURVE_WORD(CURVE_WORD)) dut (
 `endif
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .offset  (offset),
-        .\bit    (modulator_bit),
-        .en      (en),
-        .rst_int (rst_int),
-        .run     (run),
-        .result  (result),
-        .ready   (ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .offset    (offset),
+        .gain      (gain),
+        .curvature (curvature),
+        .\bit      (modulator_bit),
+        .en        (en),
+        .rst_int   (rst_int),
+        .run       (run),
+        .result    (result),
+        .fraction  (fraction),
+        .ready     (ready)
     );
 
     lewt_channel_model channel (
@@ -178,6 +187,26 @@ module lewt_control_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Trim arithmetic expected, in sixteenths of a count
+    // -------------------------------------------------------------------------
+    // result = C27 + (1 + G)(x + K x^2), x = count - offset - C27, with
+    // K = CURVE_WORD / 2^26 and G = gain / 2^15, each product rounded to a
+    // sixteenth, halves away from zero.
+    function automatic longint rounded(input longint value, input longint divisor);
+        if (value >= 0) return (value + divisor / 2) / divisor;
+        else            return -((-value + divisor / 2) / divisor);
+    endfunction
+
+    function automatic longint expected_sixteenths(input int count, input int trim,
+                                                   input int gain_word, input bit curve);
+        longint x;
+        longint y;
+        x = count - trim - C27;
+        y = 16 * x + (curve ? rounded(CURVE_WORD * x * x, 64'd1 << 22) : 0);
+        return 16 * C27 + y + rounded(gain_word * y, 64'd1 << 15);
+    endfunction
+
+    // -------------------------------------------------------------------------
     // Stimulus helpers
     // -------------------------------------------------------------------------
     task automatic cycles(input int count);
@@ -197,12 +226,13 @@ module lewt_control_tb;
                                      input int forced_count = -1);
         time limit;
         real deviation;
+        longint expected;
 
-        limit = $time + (WAKE + N + 8) * PERIOD;
+        limit = $time + (WAKE + N + ARITHMETIC + 8) * PERIOD;
         while (!ready && $time < limit) @(posedge clk);
         #100;
         if (!ready) begin
-            fail($sformatf("%s: no ready within %0d cycles", label, WAKE + N + 8));
+            fail($sformatf("%s: no ready within %0d cycles", label, WAKE + N + ARITHMETIC + 8));
             return;
         end
 
@@ -217,7 +247,7 @@ module lewt_control_tb;
             fail($sformatf("%s: run rose at %t, rst_int fell at %t", label, run_rise, reset_fall));
         if (run_fall - run_rise != N * PERIOD)
             fail($sformatf("%s: run high %t, expected %0d cycles", label, run_fall - run_rise, N));
-        if (en_fall != run_fall || ready_rise != run_fall)
+        if (en_fall != run_fall || ready_rise - run_fall != (gain == 0 && !curvature ? 0 : ARITHMETIC) * PERIOD)
             fail($sformatf("%s: en fell at %t, ready rose at %t, run fell at %t", label,
                            en_fall, ready_rise, run_fall));
         if (en_rise - start_accepted > PERIOD)
@@ -227,15 +257,23 @@ module lewt_control_tb;
         if (unknown_seen > 0)
             fail($sformatf("%s: bit unknown at %0d falling edges inside run", label, unknown_seen));
 
-        if (result !== 14'(ones_seen - offset))
-            fail($sformatf("%s: result %0d, expected %0d - %0d", label, result, ones_seen, offset));
+        if (gain == 0 && !curvature && (result !== 14'(ones_seen - offset) || fraction !== 4'd0))
+            fail($sformatf("%s: result %0d + %0d/16, expected %0d - %0d", label, result, fraction,
+                           ones_seen, offset));
+
+        expected = expected_sixteenths(ones_seen, offset, gain, curvature);
+        if (expected < -(64'sd1 <<< 17) || expected >= (64'sd1 <<< 17))
+            fail($sformatf("%s: expected %0d/16 lies outside the 18-bit result", label, expected));
+        if ({result, fraction} !== 18'(expected))
+            fail($sformatf("%s: result %0d + %0d/16, expected %0d/16 from count %0d, offset %0d, gain %0d, curvature %0d",
+                           label, result, fraction, expected, ones_seen, offset, gain, curvature));
 
         if (forced_count >= 0) begin
             if (ones_seen != forced_count)
                 fail($sformatf("%s: %0d ones with the bit forced, expected %0d", label,
                                ones_seen, forced_count));
-            $display("%-34s %6.1f %7d %6d %7d %9s %9s %9s", label, channel.temp, offset,
-                     ones_seen, result, "-", "-", "-");
+            $display("%-40s %6.1f %7d %6d %6d %2d %7d %3d %9s %9s %9s", label, channel.temp, offset,
+                     gain, ones_seen, curvature, result, fraction, "-", "-", "-");
             return;
         end
 
@@ -244,14 +282,17 @@ module lewt_control_tb;
         if (deviation < -window_below - 1.0e-3 || deviation > window_above + 1.0e-3)
             fail($sformatf("%s: count %0d, balance %.3f, outside -%.3f to +%.3f", label,
                            ones_seen, balance_count, window_below, window_above));
-        $display("%-34s %6.1f %7d %6d %7d %9.2f %9.2f %9.3f", label, channel.temp, offset,
-                 ones_seen, result, ideal_count, balance_count, deviation);
+        $display("%-40s %6.1f %7d %6d %6d %2d %7d %3d %9.2f %9.2f %9.3f", label, channel.temp, offset,
+                 gain, ones_seen, curvature, result, fraction, ideal_count, balance_count, deviation);
     endtask
 
-    task automatic convert(input string label, input int trim, input int forced_count = -1);
+    task automatic convert(input string label, input int trim, input int forced_count = -1,
+                           input int gain_word = 0, input bit curve = 1'b0);
         int previous;
         previous = conversions;
         offset = 10'(trim);
+        gain = 12'(gain_word);
+        curvature = curve;
         start_accepted = $time;
         pulse_start();
         finish_conversion(label, previous + 1, forced_count);
@@ -264,6 +305,11 @@ module lewt_control_tb;
     string param_files [3] = '{"tt_m40.txt", "tt_27.txt", "tt_85.txt"};
     real   param_temps [3] = '{-40.0, 27.0, 85.0};
     int    trims       [5] = '{0, 123, -200, -512, 511};
+
+    // offset, gain and curvature words of the trim arithmetic runs
+    int    word_offsets [6] = '{0, -37, 123, 5, 0, 90};
+    int    word_gains   [6] = '{0, 2047, -2048, 300, -1, 655};
+    bit    word_curves  [6] = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
 
     initial begin : sequence_main
         int previous;
@@ -279,8 +325,8 @@ module lewt_control_tb;
         if (en || rst_int || run || ready || result !== 0)
             fail("outputs not idle after reset");
 
-        $display("%-34s %6s %7s %6s %7s %9s %9s %9s", "conversion", "temp", "offset",
-                 "count", "result", "N*mu", "balance", "deviation");
+        $display("%-40s %6s %7s %6s %6s %2s %7s %3s %9s %9s %9s", "conversion", "temp", "offset",
+                 "gain", "count", "K", "result", "/16", "N*mu", "balance", "deviation");
 
         // model count and offsets
         foreach (param_files[f]) begin
@@ -289,13 +335,62 @@ module lewt_control_tb;
                 convert($sformatf("%s offset %0d", param_files[f], trims[t]), trims[t]);
         end
 
+        // trim arithmetic around the model count
+        foreach (param_files[f]) begin
+            use_params(param_files[f], param_temps[f]);
+            foreach (word_offsets[w])
+                convert($sformatf("%s words %0d %0d %0d", param_files[f], word_offsets[w],
+                                  word_gains[w], word_curves[w]),
+                        word_offsets[w], -1, word_gains[w], word_curves[w]);
+        end
+
         // full scale with the latch forced
         use_params("tt_27.txt", 27.0);
         force channel.latch = 1'b1;
         convert("bit forced 1 offset -512", -512, N);
         force channel.latch = 1'b0;
         convert("bit forced 0 offset 511", 511, 0);
+
+        // the ends of x, K x^2, G and the result
+        force channel.latch = 1'b1;
+        convert("largest result", -512, N, 2047, 1'b1);
+        convert("largest x, gain -2048", -512, N, -2048, 1'b1);
+        convert("largest x, no curvature", -512, N, 2047, 1'b0);
+        force channel.latch = 1'b0;
+        convert("smallest result", 511, 0, 2047, 1'b1);
+        convert("smallest x, gain -2048", 511, 0, -2048, 1'b1);
+        convert("smallest x, no curvature", 511, 0, -2048, 1'b0);
         release channel.latch;
+
+        // start pulse during the arithmetic
+        previous = conversions;
+        offset = 10'sd3;
+        gain = 12'sd1000;
+        curvature = 1'b1;
+        start_accepted = $time;
+        pulse_start();
+        @(negedge run);
+        cycles(ARITHMETIC / 2);
+        pulse_start();
+        finish_conversion("start pulse in arithmetic", previous + 1);
+        cycles(WAKE + 8);
+        if (conversions != previous + 1 || !ready)
+            fail("start pulse during the arithmetic was kept");
+
+        // reset during the arithmetic
+        pulse_start();
+        @(negedge run);
+        cycles(ARITHMETIC / 3);
+        rst_n = 1'b0;
+        #20;
+        if (en !== 1'b0 || ready !== 1'b0 || result !== 0 || fraction !== 0)
+            fail("asynchronous reset in the arithmetic did not clear the outputs");
+        cycles(2);
+        rst_n = 1'b1;
+        cycles(ARITHMETIC + 4);
+        if (en || ready)
+            fail("arithmetic resumed after reset");
+        convert("after reset in arithmetic", -21, -1, -700, 1'b1);
 
         // bit high outside run
         // A released variable keeps its forced value until the model next
@@ -398,7 +493,7 @@ module lewt_control_tb;
 
     // Watchdog well beyond the sequence above.
     initial begin
-        #(40 * (WAKE + N) * PERIOD);
+        #(80 * (WAKE + N) * PERIOD);
         $fatal(1, "watchdog expired before the sequence ended");
     end
 

@@ -22,11 +22,11 @@ proc write_case {name shifts {gain {}}} {
     }
 }
 
-# A mismatch sample's files, 1.8 V at -40 and 85 C and at 25 and 30 C
+# A mismatch sample's files, 1.8 V at -40, -20, 0, 25, 30, 60 and 85 C
 proc write_sample {name shift gain} {
     set folder [file join [file dirname [info script]] $name]
     file mkdir $folder
-    foreach {part temps} {ends {-40 85} middle {25 30}} {
+    foreach {part temps} {cold {-40 -20 0} middle {25 30} warm {60 85}} {
         dict for {kind text} [sweep_tables $temps $shift $gain] {
             write_text [file join $folder sample_${kind}_$part.txt] $text
         }
