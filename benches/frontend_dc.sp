@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* A mismatch sample is judged at 1.8 V after the trims at 27 C and at -20 C,
+* A mismatch sample is judged at 1.8 V after the trims at 27 C and at -40 C,
 * so it runs 1.8 V alone at -40, -20, 0, 60 and 85 C and at 25 and 30 C, the
 * points that the 27 C trim reads between. Under signoff's ngspice set-up
 * every point of a sweep restarts by gmin stepping, so the whole sweep would

@@ -10,9 +10,9 @@ Each finding was worked as a concrete failing case, and the plan was corrected
 before any block was designed. A second reading of the plan added cases S1 and
 S2, and a third reading, before the core was drawn, added R9 to R12. A
 reading of the drawn core, the model and the later work added R13 to R24, of
-which R17 and R22 to R24 concern the design as built and are listed here. R13
-to R16 and R18 to R21 belong to the rotated bank and the redrawn cells, which
-are not built yet. The table below lists every finding with the bench or run
+which R14, R17 and R22 to R24 concern the design as built and are listed
+here. R13, R15, R16 and R18 to R21 belong to the rotated bank and the redrawn
+cells, which are not built yet. The table below lists every finding with the bench or run
 that covers it.
 
 .. list-table::
@@ -140,6 +140,29 @@ that covers it.
        and 141 um). frontend_dc at tt gave 0.60 C on the schematic after the
        change.
      - frontend_dc at every corner and lvs of signoff/lewt_bias_core.toml.
+   * - R14
+     - A typical part, bow -0.77 C at -40 C and -0.58 C at 85 C after the
+       one-point trim. A gain word set from the raw count at 85 C sees the
+       3.6 counts that the curvature term adds back and sets G near +1
+       percent, so the part reads +0.58 C at 85 C and -0.70 C at -40 C. A
+       curvature term that is always on moves a one-point part's -40 C
+       reading by about 5 counts and breaks result = count - offset.
+     - moderate
+     - lewt_control computes result = C27 + (1 + G)(x + K x^2) with
+       x = count - offset - C27, the K term behind the curvature input (low
+       by default), and the procedure sets G from the corrected code at the
+       second trim point, -40 C for the cold chain (design notes, section
+       13). With the gain word zero and curvature low the result and its
+       timing are those of the one-point logic.
+     - logic_bench checks every result bit for bit against the equation,
+       with the ends of x, G and the result, and the planted fault
+       gain_rounding_dropped must fail it. inaccuracy_curved,
+       inaccuracy_two_point and the four mismatch_two_point rows in
+       signoff/lewt.toml judge the errors through the logic's RTL at -40,
+       -20, 0, 27, 60 and 85 C (run D11: 0.380 C and 0.236 C at ss_cold,
+       sigma 0.269 C at 85 C at ss_cold; two of these rows are in
+       signoff/pending). tests/test_trim.tcl holds a front end with exactly
+       the bow that K removes and one with a 2 percent gain error.
    * - R17
      - The model's rows passed a model without transition charges: with
        q01 = q10 = 0 the 128-cycle count moved by one (agreement -1 of ±2)

@@ -121,7 +121,6 @@ module lewt_control #(
     // -------------------------------------------------------------------------
     // Each product is rounded to a sixteenth of a count, halves away from zero.
     logic signed [13:0] x;
-    logic        [11:0] x_magnitude;
     logic        [11:0] x_next_magnitude;
     logic        [12:0] curve_term;
     logic signed [16:0] y;

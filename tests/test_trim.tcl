@@ -64,20 +64,20 @@ test bow_removed {the curvature term leaves only the count's quantization} -body
 proc procedure_words {run mode} {
     set code27 [expr {4096.0 * (27.0 - $lewt::scale_b) / $lewt::scale_a}]
     set offset [expr {round([dict get $run $mode trims 27.0] - $code27)}]
-    if {![dict exists $run $mode trims -20.0]} { return [list $offset 0] }
-    set code [expr {4096.0 * (-20.0 - $lewt::scale_b) / $lewt::scale_a}]
-    set ratio [expr {($code - 2091.0) / ([dict get $run $mode trims -20.0] - 2091.0)}]
+    if {![dict exists $run $mode trims -40.0]} { return [list $offset 0] }
+    set code [expr {4096.0 * (-40.0 - $lewt::scale_b) / $lewt::scale_a}]
+    set ratio [expr {($code - 2091.0) / ([dict get $run $mode trims -40.0] - 2091.0)}]
     return [list $offset [expr {round(32768.0 * ($ratio - 1.0))}]]
 }
 
-test bow_words {one-point words leave the gain word zero, two-point sets it from its corrected code at -20 C} -body {
+test bow_words {one-point words leave the gain word zero, two-point sets it from its corrected code at -40 C} -body {
     list [dict get $bowed one_point_curved words] \
         [expr {[lrange [dict get $bowed two_point_curved words] 0 1] eq [procedure_words $bowed two_point_curved]}]
 } -result {{0 0 1} 1}
 
-test bow_second_reading {the -20 C trim reading holds the curvature term, so it lies within a count of the ideal code} -body {
-    set code [expr {4096.0 * (-20.0 - $lewt::scale_b) / $lewt::scale_a}]
-    within [expr {[dict get $bowed two_point_curved trims -20.0] - $code}] -1.0 1.0
+test bow_second_reading {the -40 C trim reading holds the curvature term, so it lies within a count of the ideal code} -body {
+    set code [expr {4096.0 * (-40.0 - $lewt::scale_b) / $lewt::scale_a}]
+    within [expr {[dict get $bowed two_point_curved trims -40.0] - $code}] -1.0 1.0
 } -result 1
 
 test gain_one_point {a 2 percent gain error stays in the one-point modes} -body {
@@ -85,9 +85,9 @@ test gain_one_point {a 2 percent gain error stays in the one-point modes} -body 
         [within [dict get $gained_errors one_point_curved 1.8 85.0] 1.00 1.32]
 } -result {1 1}
 
-test gain_word {the gain word undoes 2 percent, 32768 * (1 / 1.02 - 1) = -642.5, within the 55 of one count at -20 C} -body {
+test gain_word {the gain word undoes 2 percent, 32768 * (1 / 1.02 - 1) = -642.5, within the 38 that half a count at -40 C moves it} -body {
     set words [dict get $gained two_point_curved words]
-    list [within [lindex $words 1] -698 -587] [expr {[lrange $words 0 1] eq [procedure_words $gained two_point_curved]}]
+    list [within [lindex $words 1] -681 -604] [expr {[lrange $words 0 1] eq [procedure_words $gained two_point_curved]}]
 } -result {1 1}
 
 test gain_two_point {the two-point trim removes the gain error at 1.8 V} -body {
@@ -146,7 +146,7 @@ test parse_order {a reading that answers another request fails} -body {
 } -returnCodes error -match glob -result {reading * does not answer request *}
 
 test run_no_second_point {a ratio table without the second trim temperature fails} -body {
-    set rows [lmap row [bowed_rows 0.0] {expr {[lindex $row 0] > -20.0 ? $row : [continue]}}]
+    set rows [lmap row [bowed_rows 0.0] {expr {[lindex $row 0] > -40.0 ? $row : [continue]}}]
     run_case no_second [dict create 1.8 $rows]
 } -returnCodes error -match glob -result {*outside the sweep*}
 

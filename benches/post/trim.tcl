@@ -9,9 +9,9 @@ namespace eval trim {
 
     # trim points, at 1.8 V
     variable first_temp 27.0
-    variable second_temp -20.0
+    variable second_temp -40.0
 
-    # temperatures read in every mode
+    # temperatures read in every mode, the trim points among them
     variable judged_temps {-40.0 -20.0 0.0 27.0 60.0 85.0}
 
     variable modes {one_point one_point_curved two_point_curved}

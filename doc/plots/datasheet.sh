@@ -161,12 +161,22 @@ step_wakeup() {
         "$command" -e "final=$final; settle=$settle"
 }
 
-# trim modes through the logic, at the three corners with their samples
+# Trim modes through the logic, at the three corners with their samples. The
+# sim exits non-zero when a row misses its limit, which the table still
+# records, so only the table step's own reading of every run folder decides.
 step_trim() {
-    local count
+    local count status=0
     count=$(samples)
-    run frontend_dc_trim signoff sim $config frontend_dc --corner tt,ss_cold,ff_hot --samples "$count" \
-        -j 3 --out $out/frontend_dc_trim
+    if [[ $plot_only == 0 ]]; then
+        rm -f "$out/frontend_dc_trim.command"
+        echo "== signoff sim $config frontend_dc (trim modes)"
+        signoff sim $config frontend_dc --corner tt,ss_cold,ff_hot --samples "$count" -j 3 \
+            --out $out/frontend_dc_trim || status=$?
+        echo "signoff sim $config frontend_dc --corner tt,ss_cold,ff_hot --samples $count -j 3 --out $out/frontend_dc_trim" \
+            >"$out/frontend_dc_trim.command"
+        [[ $status == 0 ]] || echo "datasheet: signoff sim exited with $status, a row missed or a run failed"
+    fi
+    command_of frontend_dc_trim >/dev/null
     table trim $out/frontend_dc_trim $tables "$count"
 }
 

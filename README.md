@@ -9,7 +9,9 @@ current-mode delta-sigma loop digitises
 
 which is nearly proportional to absolute temperature (about 0.41 at -40 C and
 0.60 at 85 C). Synthesisable control logic wakes the analog channel, runs the
-conversion window, counts the ones and subtracts a one-point trim word. The
+conversion window, counts the ones and subtracts a one-point trim word, and
+can remove the curvature of VBE and apply a gain word set at a second trim
+temperature (datasheet, section 9). The
 macro draws 16 uA while converting and under 0.1 uA when powered down.
 
 ## 1 Block diagram
@@ -94,6 +96,11 @@ their capacitance-only extraction and the other cells from their schematics.
 | model minus transistor out - vg, the model's latch following the transistors' bits, edges 2 to 128 at 27 C (project row) | 3.0 mV | 1.48 mV (tt) | model and extracted |
 | model decisions differing outside the band that the transistors leave unresolved (project row) | 0 | 0 | model and extracted |
 | 4096-cycle model inaccuracy after trim (stretch 2 C, project row 3 C) | 2 C | 0.60 C (tt, ff_hot) | model |
+| inaccuracy after one-point trim with the curvature term, 4096-cycle counts through the logic (project row, pending) | 0.35 C | 0.380 C (ss_cold) | extracted and RTL |
+| inaccuracy after two-point trim at 27 and -40 C with the curvature term (project row) | 0.25 C | 0.236 C (ss_cold) | extracted and RTL |
+| mismatch sigma after two-point trim at -20 and 0 C, 30 samples at each corner (project rows) | 0.25 C | 0.071 C (tt) and 0.067 C (tt) | extracted and RTL |
+| mismatch sigma after two-point trim at 60 C, 30 samples at each corner (project row) | 0.25 C | 0.146 C (ss_cold) | extracted and RTL |
+| mismatch sigma after two-point trim at 85 C, 30 samples at each corner (project row, pending) | 0.25 C | 0.269 C (ss_cold) | extracted and RTL |
 
 `make crossings` runs the short benches at every combination of process
 (tt, ss, ff, sf, fs), supply (1.62, 1.98 V), temperature (-40, 85 C) and
@@ -121,7 +128,7 @@ their centroid is the array's centre. NR1 and NR2 and both loop amplifier input 
 
 ![mirror bank layout](doc/lewt_mirror_bank_layout.png)
 
-`signoff run` also applies five planted faults, each a patch in tests/faults
+`signoff run` also applies six planted faults, each a patch in tests/faults
 that starts by saying it is a deliberate test bug, to a copy of the project
 and requires the row below to fail.
 
@@ -130,6 +137,7 @@ and requires the row below to fail.
 | miller_cap_digit, the Miller capacitor with a dropped digit | xschem/lewt_integrator.sch | integrator_pm |
 | bank_mid_node, a mistyped strap of the bank's mid nodes | layout/lewt_mirror_bank.tcl | LVS of lewt_mirror_bank |
 | offset_zero_extend, the trim word zero-extended | rtl/lewt_control.sv | logic_bench |
+| gain_rounding_dropped, the gain product cut instead of rounded | rtl/lewt_control.sv | logic_bench |
 | latch_clear_ungated, the SR latch's clear gated by clk, not clkr | xschem/lewt_comparator.sch | model_inaccuracy |
 | transition_charges_dropped, the model's transition charges written as zero | benches/post/model.tcl | model_trajectory |
 
@@ -160,12 +168,15 @@ below.
 | clk | in | 1 | 1 MHz clock |
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | a rising edge while idle requests one conversion |
-| offset | in | 10 | signed trim word |
+| offset | in | 10 | signed offset word, counts |
+| gain | in | 12 | signed gain word, G = gain / 2^15 (-6.25 to +6.247 %) |
+| curvature | in | 1 | adds the curvature term K x^2, K = 1193 / 2^26 |
 | bit | in | 1 | modulator bit, sampled on the falling clock edge |
 | en | out | 1 | analog power enable |
 | rst_int | out | 1 | holds the integrator in reset for 64 cycles |
 | run | out | 1 | conversion window of N cycles |
-| result | out | 14 | signed count minus offset |
+| result | out | 14 | signed result, whole counts (count minus offset with gain zero and curvature low) |
+| fraction | out | 4 | sixteenths of a count below result |
 | ready | out | 1 | result valid until the next accepted start |
 
 ## 4 Use
@@ -205,6 +216,9 @@ they were run before the model bench was made faster. It is not part of
 `make check`. `make -f rtl/logic.mk model-params`
 copies the model parameters at tt from that run into rtl/tb/params, which the
 logic testbench reads.
+The datasheet's trim step (`make datasheet DATASHEET_STEPS=trim`) runs the
+front-end bench with its samples at the three corners and reads every
+folder through the logic in each trim mode.
 `make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.

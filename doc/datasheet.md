@@ -15,7 +15,9 @@ wakes the analog channel, holds the integrator in reset for 64 clock cycles,
 runs a conversion of 4096 cycles, counts the ones and subtracts a 10-bit
 signed trim word. The temperature is read as T = 644.6 mu - 302.0 (C), a
 scale fitted to the typical corner at 1.8 V, and the trim word is taken at
-27 C and 1.8 V. One count of a 4096-cycle conversion is about 0.16 C.
+27 C and 1.8 V. One count of a 4096-cycle conversion is about 0.16 C. The
+logic can also remove the curvature of VBE and apply a gain word set at a
+second trim temperature (section 9).
 
 Every figure below names its source. "Extracted" means that the bias core
 and the mirror bank are simulated from their capacitance-only extraction and
@@ -37,6 +39,7 @@ made by the command shown and kept in its folder.
 | D8 | `signoff sim signoff/lewt.toml model --corner C --at temp=27 --samples 0 -j 1 --out build/runs/model_C`, C = tt, ss_cold, ff_hot, outside `make datasheet`, run again on 2026-12-23 after the wake-up fix | build/runs/model_C |
 | D9 | `JOBS=3 make crossings`, outside `make datasheet`; its table is doc/crossings.md | build/crossings |
 | D10 | `JOBS=9 CYCLES=4096 make long-conversions`, outside `make datasheet`, run on 2026-12-23; its table is doc/long_conversions.md | build/long |
+| D11 | `signoff sim signoff/lewt.toml frontend_dc --corner tt,ss_cold,ff_hot --samples 30 -j 3 --out build/datasheet/frontend_dc_trim`, then each folder through the logic (`make datasheet DATASHEET_STEPS=trim`, 2026-12-24) | build/datasheet/frontend_dc_trim |
 
 The tables that the plots draw are written to build/datasheet/tables by
 doc/plots/datasheet.sh.
@@ -66,13 +69,42 @@ The conversion-control logic lewt_control has the ports listed below.
 | clk | in | 1 | 1 MHz clock |
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | a rising edge while idle requests one conversion |
-| offset | in | 10 | signed trim word |
+| offset | in | 10 | signed offset word, counts |
+| gain | in | 12 | signed gain word, G = gain / 2^15 (-6.25 to +6.247 %) |
+| curvature | in | 1 | adds the curvature term K x^2, K = 1193 / 2^26 |
 | bit | in | 1 | modulator bit, sampled on the falling clock edge |
 | en | out | 1 | analog power enable |
 | rst_int | out | 1 | holds the integrator in reset for 64 cycles |
 | run | out | 1 | conversion window of N cycles |
-| result | out | 14 | signed count minus offset |
+| result | out | 14 | signed result, whole counts (count minus offset with gain zero and curvature low) |
+| fraction | out | 4 | sixteenths of a count below result |
 | ready | out | 1 | result valid until the next accepted start |
+
+The result is computed from the count as
+
+    x = count - offset - C27
+    result + fraction / 16 = C27 + (1 + G)(x + K x^2)
+
+with C27 = 2091, the count that reads 27 C, G = gain / 2^15 and K = 1193 /
+2^26 while curvature is high (K = 0 while it is low). With gain zero and
+curvature low this is count - offset, fraction is zero and ready rises with
+the end of run. Otherwise one shift-and-add multiplier forms the three
+products after the count and ready rises 36 cycles after the end of run. The
+words must be held from start until ready. The words of the arithmetic are
+listed below.
+
+| Quantity | Format | Rounding |
+|---|---|---|
+| x | 14-bit signed, counts | exact |
+| x^2 | 23-bit unsigned, counts^2 | exact |
+| K x^2 | 13-bit magnitude, sixteenths of a count | nearest, halves away from zero |
+| y = x + K x^2 | 17-bit signed, sixteenths | exact |
+| G y | 13-bit magnitude, sixteenths | nearest, halves away from zero |
+| result, fraction | 18-bit signed, sixteenths | exact |
+
+The two roundings add at most 0.065 count (0.010 C) to any result. Over the
+whole range of count (0 to 4096), offset and gain the result lies between
+-546 and +4884 counts (logic testbench), inside its 14 bits.
 
 ## 3 Operating conditions
 
@@ -135,7 +167,10 @@ condition is given. A worst value names the corner where it occurs.
 | Model decisions differing outside the unresolved band | 27 C, every corner, edges 1 to 127 | 0 | 0 (project row) | model and extracted | D8 |
 | 4096-cycle model inaccuracy, trim word | -40 to 85 C, 1.62 to 1.98 V, either start | 0.60 C (tt and ff_hot) | 2 C (stretch), 3.0 C | model | D8 |
 | 4096-cycle model inaccuracy, exact trim | -40 to 85 C, 1.62 to 1.98 V, either start | 0.67 C (tt and ff_hot) | | model | D8 |
-| Logic testbench failures | RTL around the model, 25 conversions | 0 | 0 | RTL and model | CI |
+| Inaccuracy after one-point trim with the curvature term | -40, -20, 0, 27, 60 and 85 C, 1.62 to 1.98 V, 4096-cycle counts through the logic | 0.380 C (ss_cold) | 0.35 C (project row, pending) | extracted and RTL | D11 |
+| Inaccuracy after two-point trim with the curvature term | the same points, trims at 27 and -40 C | 0.236 C (ss_cold) | 0.25 C (project row) | extracted and RTL | D11 |
+| Mismatch sigma after two-point trim | -20, 0, 60 and 85 C, 30 samples at each of tt, ss_cold and ff_hot | 0.071, 0.067, 0.146 and 0.269 C | 0.25 C (project rows, 85 C pending) | extracted and RTL | D11 |
+| Logic testbench failures | RTL around the model, 52 conversions | 0 | 0 | RTL and model | CI |
 
 ## 5 Curves
 
@@ -471,7 +506,56 @@ of 43 segments so that their centroid is its centre.
 
 ![Mirror bank layout](lewt_mirror_bank_layout.png)
 
-## 9 What was not simulated
+## 9 Trim modes
+
+The logic offers three trim modes, set by its words. Their figures below
+come from the front end's DC ratios turned into 4096-cycle counts by an
+ideal first-order modulator and read through the logic's RTL, with the words
+set by the procedure of section 9.1 from the logic's own readings (run D11).
+The systematic error is the largest over 1.62, 1.8 and 1.98 V at -40, -20,
+0, 27, 60 and 85 C, and each sigma is taken over 30 fixed-seed samples at
+1.8 V. Each column gives the worst of tt, ss_cold and ff_hot.
+
+| Mode | Words | Systematic | Sigma -40 C | Sigma -20 C | Sigma 0 C | Sigma 60 C | Sigma 85 C |
+|---|---|---|---|---|---|---|---|
+| one point | offset | 0.761 C (ff_hot) | 0.699 C | 0.476 C | 0.257 C | 0.247 C | 0.411 C |
+| one point with correction | offset, curvature high | 0.380 C (ss_cold) | 0.688 C | 0.472 C | 0.255 C | 0.249 C | 0.418 C |
+| two points with correction | offset, gain, curvature high | 0.236 C (ss_cold) | trim point | 0.071 C | 0.067 C | 0.146 C | 0.269 C |
+
+The one-point figures through the logic are read from counts, so they differ
+from the inaccuracy row of section 4, which reads the DC ratio itself. Half
+a count of quantization a reading, and a fixed +0.43 count from the integer
+offset word (27 C lies at code 2090.57), add up to 0.18 C to these figures
+(design notes, section 13.2). The model bench runs the same procedure on the
+real-number model and gives 0.603, 0.111 and 0.239 C for the three modes at
+tt (`signoff sim signoff/lewt.toml model --corner tt`, 2026-12-24).
+
+### 9.1 Procedure
+
+The die temperature at each step is taken from a reference thermometer, at
+VDDA = 1.8 V. Each reading is result + fraction / 16, averaged over 16
+conversions, because one conversion carries about 0.077 C rms of noise
+(section 5.5). The figures above use one noiseless conversion.
+
+1. At 27 C, with offset and gain zero and curvature as the mode has it,
+   read R1. Set offset = round(R1 - 2090.57), where 2090.57 = 4096 (27 +
+   302.0) / 644.6.
+2. For the two-point mode, at -40 C, with that offset, gain zero and
+   curvature high, read R2. Set gain = round(32768 ((1664.83 - 2091) / (R2 -
+   2091) - 1)), where 1664.83 = 4096 (-40 + 302.0) / 644.6.
+3. Read T = 644.6 (result + fraction / 16) / 4096 - 302.0.
+
+R2 is the corrected code, because the raw count at -40 C still carries the
+3 counts of bow that the curvature term adds back, and a gain word set from
+it would leave the part worse than without the second point. The second
+point is cold because a cold-chain tag spends its life between about -30
+and +8 C. With the trims at 27 and -40 C that band lies between them, where
+the two-point sigma is 0.05 to 0.07 C, and the extrapolated end is 85 C. A
+second point at 85 C leaves 0.31 C of sigma at -40 C (design notes, section
+13.3). Two points without the curvature term are not a mode, because the
+gain word would then absorb the bow.
+
+## 10 What was not simulated
 
 The items below are not covered by any simulation behind this datasheet.
 
@@ -498,6 +582,9 @@ The items below are not covered by any simulation behind this datasheet.
   Q8, the core mirror, the bank copies and R1 and R2 is shown by the layout,
   but a mismatch run does not model a gradient across the die.
 - The trim itself. The trim word is computed from the simulated ratio at
-  27 C and 1.8 V, and no error of the trim temperature is included.
+  27 C and 1.8 V, and no error of the trim temperature is included. The
+  trim modes of section 9 read noiseless DC ratios through an ideal
+  modulator, one conversion a reading, and they were not run at the
+  crossings or on transistor conversions.
 - The routed logic together with the analog channel. The channel benches run
   the RTL of lewt_control through d_cosim.

@@ -963,3 +963,124 @@ Not run:
 - 4096-cycle conversions at steps other than 5 ns Gear and 20 ns
   trapezoidal; the 5 ns step was not checked against a finer one at 4096
   cycles.
+
+## 13 Trim arithmetic and the two-point trim
+
+### 13.1 Design
+
+lewt_control computes x = count - offset - C27 and result = C27 + (1 + G)(x +
+K x^2) after the count, with C27 = 2091 (the count that reads 27 C), G =
+gain / 2^15 and K = 1193 / 2^26 behind the curvature input. One shift-and-add
+multiplier forms x^2, K x^2 and G y in turn, 12 steps each, so ready follows
+the end of run by 36 cycles. With the gain word zero and the curvature input
+low the result is the code itself and ready rises with the end of run, so the
+one-point mode keeps the function and the timing of the locked logic rows
+and the channel benches need no longer runs. Each product is rounded to a
+sixteenth of a count, and result carries four fraction bits on its own port,
+so the arithmetic adds at most 0.065 count (0.010 C).
+
+K is the second-order coefficient of a least-squares fit of the DC code
+against the ideal code at tt and 1.8 V from -40 to 85 C (1193 / 2^26, with
+1185 and 1204 at ss_cold and ff_hot). The minimax fits at tt of the one-point
+and the two-point modes with exact arithmetic give 1180 to 1220, so the
+curvature is one coefficient for every corner. With exact arithmetic
+(fractional offset, no count quantization) the correction leaves 0.13, 0.20
+and 0.25 C at tt, ss_cold and ff_hot after the one-point trim and 0.11 C
+after the two-point trim at 27 and -40 C.
+
+The trim figures come from the front end's DC ratios through the logic's
+RTL. lewt_trim_tb turns each ratio into the 4096-cycle bit stream of an ideal
+first-order modulator that starts at its threshold, and benches/post/trim.tcl
+sets the words from the logic's own readings at the trim points, as the
+datasheet's procedure does, before it reads every other point. The model
+bench runs the same procedure on the real-number model.
+
+### 13.2 Count quantization dominates the trimmed error
+
+The rows read 4096-cycle counts, and one count is 0.157 C. Each reading
+carries up to half a count of quantization, and the offset word adds a fixed
++0.43 count: 27 C lies at code 2090.57, and an integer offset word can only
+bring an integer reading to 2091. The two-point trim also carries the
+quantization of its second reading into the gain word, 0.23 percent a count
+at -40 C. These terms move the figures by -0.01 to +0.18 C from the
+exact-arithmetic figures of section 13.1 (by +0.18 C at ss_cold in the
+one-point mode). They are the reason two of the rows below miss, and they are a
+property of one 4096-cycle conversion, which the logic cannot change without
+a wider offset word or longer trim readings. A part in silicon has 0.077 C rms
+of noise a conversion (datasheet, section 5.5), which dithers the count, so
+the procedure averages 16 conversions at each trim point. The DC-ratio
+figures here have no noise and use one conversion.
+
+### 13.3 Second trim temperature
+
+The second point was chosen for the cold chain from the 30 fixed-seed
+samples of each CI corner and the nominal sweeps (run D11 and the same
+folders with the second point moved, K = 1193). The table gives the two-point
+mismatch sigma at 1.8 V at the worst corner, and the largest systematic
+error of the two-point mode over the corners, supplies and judged
+temperatures.
+
+| Second point | sigma -40 C | sigma -20 C | sigma 0 C | sigma 60 C | sigma 85 C | systematic |
+|---|---|---|---|---|---|---|
+| -40 C (kept) | trim point | 0.071 C | 0.067 C | 0.146 C | 0.269 C | 0.236 C |
+| -20 C | 0.103 C | trim point | 0.052 C | 0.135 C | 0.251 C | 0.364 C |
+| 60 C | 0.294 C | 0.192 C | 0.106 C | trim point | 0.109 C | 0.538 C |
+| 85 C | 0.310 C | 0.203 C | 0.110 C | 0.063 C | trim point | 0.429 C |
+
+A hot second point leaves the cold end, where a cold-chain tag spends its
+life, on a long extrapolation. At -40 C the refrigerated and frozen bands
+(about -30 to +8 C) lie between the two trim points, where the sigma is
+0.05 to 0.07 C, and the extrapolated end is 85 C, which a cold-chain tag
+meets only in transit faults. -40 C also meets the two-point systematic row,
+which -20 C misses at ss_cold (85 C at 1.8 V reads +0.364 C).
+
+### 13.4 Attempts on the rows that miss
+
+inaccuracy_curved (one-point trim with the curvature term, 0.35 C) misses at
+ss_cold, where 1.98 V at -40 C reads +0.380 C. The corner's slope (its
+least-squares gain is 1.0018 against tt), the supply shift of +0.10 C at
+-40 C and the count quantization add there, and a one-point trim removes
+none of them.
+
+| Attempt | K / 2^26 | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1, least-squares fit at tt and 1.8 V (kept) | 1193 | 0.235 C | 0.380 C | 0.239 C |
+| 2, minimax of the one-point mode at tt and 1.8 V, exact arithmetic | 1180 | 0.235 C | 0.370 C | 0.249 C |
+| 3, balanced over the three CI corners | 1100 | 0.235 C | 0.341 C | 0.279 C |
+
+Attempt 3 meets the row at the three CI corners but was not kept. Its K is
+not a fit of the curvature at tt but a trade of the ss_cold corner's slope
+against ff_hot's, which raises the exact-arithmetic error at ff_hot from
+0.25 to 0.29 C, and a row met by that trade at three corners need not hold
+at the other combinations of process and supply.
+
+mismatch_two_point_p85 (two-point sigma at 85 C, 0.25 C) misses at ss_cold
+with 0.269 C (0.223 C at tt, 0.212 C at ff_hot). Attempt 1 put the second
+point at -20 C (0.2505 C), attempt 2 at -40 C (kept, 0.269 C) and attempt 3
+at -40 C with K = 1100 (0.270 C). A second point at 60 or 85 C meets 85 C but
+leaves -40 C at 0.29 to 0.31 C (section 13.3). With one second point the
+sigma at the far end of the range stays near 0.25 C at ss_cold, from the
+mismatch terms that bend the ratio and the quantization of the trim
+readings.
+
+Both rows stay in signoff/pending with these attempts.
+
+### 13.5 Icarus and a concatenation in $isunknown
+
+In lewt_trim_tb, `$isunknown({result, fraction})` returned true for a
+known signed result and a known unsigned fraction, and stopped the first
+run. The bench tests each port on its own.
+
+### 13.6 What was run and what was not
+
+Run: `make datasheet DATASHEET_STEPS=trim` (run D11, the three CI corners
+with 30 samples each), the same sample folders through the logic with the
+second point at -20, 60 and 85 C and with K = 1100 and 1180, the model bench
+at tt (`signoff sim signoff/lewt.toml model --corner tt`), the channel bench
+at tt and 27 C with the new ports in d_cosim, the logic bench on the RTL and
+on the routed netlist, the reset test, and the flow (setup slack 300.1 ns,
+hold slack 0.24 ns, no DRC or antenna violation).
+
+Not run: the trim rows at the crossings of `make crossings`, the trim modes
+on transistor conversions (the long conversions of section 12 ran with the
+words at zero), and a procedure with noisy, averaged readings.
