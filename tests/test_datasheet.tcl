@@ -339,6 +339,37 @@ test datasheet-7.8 {a sample folder holds no other supply} -body {
 } -returnCodes error -match glob -result {*holds a mismatch sample, 1.8 V only}
 
 # ------------------------------------------------------------------------------
+# Trim modes
+# ------------------------------------------------------------------------------
+
+# A signoff sim out folder at tt: the ideal front end, and two samples with
+# +2 and -2 percent of gain
+proc trim_out {} {
+    set out [makeDirectory trim_out_[incr ::trim_outs]]
+    set cases [file join $::root tests cases frontend]
+    foreach {name case} {tt ideal tt_sample_1 sample_rising tt_sample_2 sample_falling} {
+        set folder [file join $out spec frontend_dc $name]
+        file mkdir $folder
+        foreach path [glob [file join $cases $case *.txt]] { file copy $path $folder }
+    }
+    return $out
+}
+
+test datasheet-7.9 {trim summary: the one-point sigma of two samples 2.68 C apart at -40 C, the two-point sigma near zero} -body {
+    set out [trim_out]
+    set rows [datasheet::trim_summary $out [file join $out work] tt 2]
+    set one [lsearch -inline -index 0 $rows one_point]
+    set two [lsearch -inline -index 0 $rows two_point_curved]
+    list [lrange $one 0 1] [expr {[lindex $one 3] > 1.75 && [lindex $one 3] < 2.05}] \
+        [expr {[lindex $one 2] < 0.1}] [expr {[lindex $two 5] < 0.15}]
+} -result {{one_point tt} 1 1 1}
+
+test datasheet-7.10 {trim summary without a sample folder fails} -body {
+    set out [trim_out]
+    datasheet::trim_summary $out [file join $out work] tt 3
+} -returnCodes error -match glob -result {no run folder *tt_sample_3}
+
+# ------------------------------------------------------------------------------
 # Noise estimate
 # ------------------------------------------------------------------------------
 

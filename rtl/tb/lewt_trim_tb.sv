@@ -48,9 +48,10 @@ module lewt_trim_tb;
     // -------------------------------------------------------------------------
     // Ideal first-order modulator
     // -------------------------------------------------------------------------
-    // The bit is decided on each rising edge of run from the charge balance,
-    // which starts at the threshold, and the logic samples it on the falling
-    // edge, as the comparator and its latch do in the channel.
+    // The bit is decided at each rising clock edge while run is high, from
+    // the charge balance, which starts at the threshold. The logic samples it
+    // on the falling edge, as it samples the comparator's latch in the
+    // channel.
     real mu = 0.0;
     real balance = 0.0;
     int  ones = 0;
