@@ -1075,11 +1075,11 @@ run. The bench tests each port on its own.
 
 Run: `make datasheet DATASHEET_STEPS=trim` (run D11, the three CI corners
 with 30 samples each), the same sample folders through the logic with the
-second point at -20, 60 and 85 C and with K = 1100 and 1180, the model bench
-at tt (`signoff sim signoff/lewt.toml model --corner tt`), the channel bench
-at tt and 27 C with the new ports in d_cosim, the logic bench on the RTL and
-on the routed netlist, the reset test, and the flow (setup slack 300.1 ns,
-hold slack 0.24 ns, no DRC or antenna violation).
+second point at -20, 60 and 85 C and with K = 1000, 1100, 1180 and 1300,
+the model bench at tt (`signoff sim signoff/lewt.toml model --corner tt`),
+the channel bench at tt and 27 C with the new ports in d_cosim, the logic
+bench on the RTL and on the routed netlist, the reset test, and the flow
+(setup slack 300.1 ns, hold slack 0.24 ns, no DRC or antenna violation).
 
 Not run: the trim rows at the crossings of `make crossings`, the trim modes
 on transistor conversions (the long conversions of section 12 ran with the
