@@ -97,16 +97,10 @@ datasheet: netlists layout
 test:
 	tclsh tests/run.tcl
 
-# signoff shares its cores among the planted faults of a configuration. With
-# 8 the two model faults of signoff/lewt.toml each ran one model bench alone
-# before the other two (two clean-clone runs of 2026-12-24, faults in 579 and
-# 642 s). With 10 each starts two at once, as the four faults did with 8.
-SIGNOFF_JOBS ?= 10
-
 check: build test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	  signoff run $$config || exit 1; \
 	done
 
 clean:

@@ -156,7 +156,8 @@ that covers it.
        timing are those of the one-point logic.
      - logic_bench checks every result bit for bit against the equation,
        with the ends of x, G and the result, and the planted fault
-       gain_rounding_dropped must fail it. inaccuracy_curved,
+       gain_rounding_dropped must fail it (trim_logic_bench in
+       signoff/lewt_trim.toml). inaccuracy_curved,
        inaccuracy_two_point and the four mismatch_two_point rows in
        signoff/lewt.toml judge the errors through the logic's RTL at -40,
        -20, 0, 27, 60 and 85 C (run D11: 0.380 C and 0.236 C at ss_cold,

@@ -89,7 +89,7 @@ their capacitance-only extraction and the other cells from their schematics.
 | mirror bank alone, charge per steering transition (project row) | 2 fC | 1.90 fC (ff_hot) | extracted bank |
 | DRC errors and LVS of the drawn cells | 0, match | 0, match | layout |
 | logic bench failures, RTL around the model | 0 | 0 | RTL and model |
-| logic setup and hold slack | 0 ns | 300.0 ns and 0.24 ns | routed sky130hd |
+| logic setup and hold slack | 0 ns | 299.7 ns and 0.24 ns | routed sky130hd |
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
 | model minus transistor count, 128 cycles at 27 C | ±2 | 0 | model and extracted |
 | model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.005 (tt) | model and extracted |
@@ -137,7 +137,7 @@ and requires the row below to fail.
 | miller_cap_digit, the Miller capacitor with a dropped digit | xschem/lewt_integrator.sch | integrator_pm |
 | bank_mid_node, a mistyped strap of the bank's mid nodes | layout/lewt_mirror_bank.tcl | LVS of lewt_mirror_bank |
 | offset_zero_extend, the trim word zero-extended | rtl/lewt_control.sv | logic_bench |
-| gain_rounding_dropped, the gain product cut instead of rounded | rtl/lewt_control.sv | logic_bench |
+| gain_rounding_dropped, the gain product cut instead of rounded | rtl/lewt_control.sv | trim_logic_bench (signoff/lewt_trim.toml) |
 | latch_clear_ungated, the SR latch's clear gated by clk, not clkr | xschem/lewt_comparator.sch | model_inaccuracy |
 | transition_charges_dropped, the model's transition charges written as zero | benches/post/model.tcl | model_trajectory |
 

@@ -1065,13 +1065,24 @@ readings.
 
 Both rows stay in signoff/pending with these attempts.
 
-### 13.5 Icarus and a concatenation in $isunknown
+### 13.5 A fifth fault lengthened CI
+
+With the planted fault of the arithmetic (gain_rounding_dropped) as a fifth
+fault in signoff/lewt.toml, the two model faults there each ran one model
+bench alone before the other two, and the faults took 579 and 642 s in two
+clean-clone runs against 375 s with four, so CI took 30.6 and 30.9 minutes.
+Listing the model faults first changed nothing, and `signoff run -j 10`
+lengthened the specification pass from 1128 to 1428 s. The fault and a
+second run of the logic bench now sit in signoff/lewt_trim.toml, which
+signs off in about 20 s, and lewt.toml keeps its four faults.
+
+### 13.6 Icarus and a concatenation in $isunknown
 
 In lewt_trim_tb, `$isunknown({result, fraction})` returned true for a
 known signed result and a known unsigned fraction, and stopped the first
 run. The bench tests each port on its own.
 
-### 13.6 What was run and what was not
+### 13.7 What was run and what was not
 
 Run: `make datasheet DATASHEET_STEPS=trim` (run D11, the three CI corners
 with 30 samples each), the same sample folders through the logic with the
