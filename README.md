@@ -55,12 +55,15 @@ The table below gives every limit of the specification and the project's own
 rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
 figures are from one run of `.ci/run` (that is, `make check`, with
-`signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_mirror_bank.toml
-and lewt_crossing.toml) on a clean clone on 2026-12-23, which took 29 minutes
-on 8 cores: 20.2 minutes in the specification pass of signoff/lewt.toml and
-7.6 in its four planted faults. A second clean-clone run on 2026-12-24, of a
-later commit that changed documents only, gave the same figures in 26
-minutes (17.8 and 7.1).
+`signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_crossing.toml,
+lewt_mirror_bank.toml and lewt_trim.toml) on a clean clone on 2026-12-24,
+which took 31.4 minutes on 8 cores: 20.9 minutes in the specification pass of
+signoff/lewt.toml and 8.8 in its four planted faults. That is over the 30
+minutes aimed at. The last run before the trim arithmetic, earlier the same
+day, took 25.8 minutes (18.5 and 6.3), and three other runs of the trim
+arithmetic took 30.6 to 32.9 minutes (design notes, section 13.5). Every row
+that this run shares with the run before the trim arithmetic gave the same
+value, except the logic's setup and hold slack.
 The model bench, about 3 minutes a run alone, runs twice at each corner and
 three more times for each of the two faults that its rows catch. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from

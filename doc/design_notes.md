@@ -1076,6 +1076,17 @@ lengthened the specification pass from 1128 to 1428 s. The fault and a
 second run of the logic bench now sit in signoff/lewt_trim.toml, which
 signs off in about 20 s, and lewt.toml keeps its four faults.
 
+CI still takes longer than before. The two clean-clone runs of that layout
+took 32.9 and 31.4 minutes (specification pass 1369 and 1254 s, faults 512
+and 528 s), against 25.8 minutes (1111 and 375 s) for the last run before the
+trim arithmetic on the same day. The mismatch samples' added points and
+logic runs hold the channel runs back by 19 s (they start 62 s into the
+pass, not 43 s), and the model benches of the faults ran about 30 percent
+slower (the tt model bench's transfer runs 170 s against 122 s) with no change
+to their transistor decks. The first of the two runs may have shared the
+machine with processes left by a stopped run. The cause of the rest was not
+found, and CI is over the 30 minutes aimed at.
+
 ### 13.6 Icarus and a concatenation in $isunknown
 
 In lewt_trim_tb, `$isunknown({result, fraction})` returned true for a
