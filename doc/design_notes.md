@@ -1070,7 +1070,8 @@ Both rows stay in signoff/pending with these attempts.
 With the planted fault of the arithmetic (gain_rounding_dropped) as a fifth
 fault in signoff/lewt.toml, the two model faults there each ran one model
 bench alone before the other two, and the faults took 579 and 642 s in two
-clean-clone runs against 375 s with four, so CI took 30.6 and 30.9 minutes.
+clean-clone runs, so CI took 30.6 and 30.9 minutes. With four faults the
+last run before the trim arithmetic took 375 s for them.
 Listing the model faults first changed nothing, and `signoff run -j 10`
 lengthened the specification pass from 1128 to 1428 s. The fault and a
 second run of the logic bench now sit in signoff/lewt_trim.toml, which
