@@ -1085,8 +1085,12 @@ logic runs hold the channel runs back by 19 s (they start 62 s into the
 pass, not 43 s), and the model benches of the faults ran about 30 percent
 slower (the tt model bench's transfer runs 170 s against 122 s) with no change
 to their transistor decks. The first of the two runs may have shared the
-machine with processes left by a stopped run. The cause of the rest was not
-found, and CI is over the 30 minutes aimed at.
+machine with processes left by a stopped run. Run side by side on an idle
+machine, the model bench's channel deck (tt) of the last run before the trim
+arithmetic and of this one took 153 and 155 s, so the deck with the new ports
+is not the cause. The post-processing of a model bench grew from 8 to 21 s
+with the trim procedure. The cause of the rest was not found, and CI is over
+the 30 minutes aimed at.
 
 ### 13.6 Icarus and a concatenation in $isunknown
 
