@@ -61,7 +61,9 @@ which took 31.4 minutes on 8 cores: 20.9 minutes in the specification pass of
 signoff/lewt.toml and 8.8 in its four planted faults. That is over the 30
 minutes aimed at. The last run before the trim arithmetic, earlier the same
 day, took 25.8 minutes (18.5 and 6.3), and three other runs of the trim
-arithmetic took 30.6 to 32.9 minutes (design notes, section 13.5). Every row
+arithmetic took 30.6 to 32.9 minutes (design notes, section 13.5). A run of
+a later commit that changed documents only gave the same figures in 33.1
+minutes (21.7 and 9.3). Every row
 that this run shares with the run before the trim arithmetic gave the same
 value, except the logic's setup and hold slack.
 The model bench, about 3 minutes a run alone, runs twice at each corner and
