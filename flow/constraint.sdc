@@ -12,7 +12,7 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
-set inputs  [list [get_ports start] [get_ports offset*] [get_ports bit] [get_ports rst_n]]
+set inputs  [list [get_ports start] [get_ports offset*] [get_ports bit] [get_ports rst_n] [get_ports dem]]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs

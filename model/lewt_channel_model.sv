@@ -7,7 +7,9 @@
 // Charge on C_int is counted once a clock period, at the rising edge, before
 // the comparator decides. Each term is the charge that one period delivers,
 // as the transfer runs measure it between rising edges, so the latch delay
-// and the steering's switch charge are inside q01 and q10.
+// and the steering's switch charge are inside q01 and q10. The state lines
+// g2 g1 g0 select the currents of one of eight states, and a period that
+// begins with a state change carries q_state as well.
 module lewt_channel_model (
     input  wire  VDDA,
     input  wire  VSSA,
@@ -15,7 +17,10 @@ module lewt_channel_model (
     input  wire  en,
     input  wire  rst_int,
     input  wire  run,
-    output logic \bit
+    output logic \bit ,
+    input  wire  g0,
+    input  wire  g1,
+    input  wire  g2
 );
 
     // -------------------------------------------------------------------------
@@ -38,12 +43,23 @@ module lewt_channel_model (
     real t_bit;           // rising clk edge to bit, s
     real start_bit;       // decision on the reset state as run rises
 
+    // Per-state terms, all given or none. Without them every state takes
+    // i_temp and i_vbe and a state change carries no charge.
+    real i_temp_state [8];  // A
+    real i_vbe_state [8];   // A
+    real q_state;           // extra charge of a period that begins a new state, C
+    bit  state_given = 1'b0;
+
     string param_file = "";
     bit    loaded = 1'b0;
 
-    localparam int KEYS = 16;
+    localparam int KEYS       = 16;
+    localparam int STATE_KEYS = 17;
 
     function automatic string key_name(input int k);
+        if (k >= KEYS && k < KEYS + 8)      return $sformatf("i_temp_%0d", k - KEYS);
+        if (k >= KEYS + 8 && k < KEYS + 16) return $sformatf("i_vbe_%0d", k - KEYS - 8);
+        if (k == KEYS + 16)                 return "q_state";
         case (k)
             0:  return "temp";
             1:  return "vdd";
@@ -78,8 +94,12 @@ module lewt_channel_model (
     task automatic load(input string path);
         int    fd;
         int    fields;
-        int    seen [KEYS];
+        int    key;
+        int    seen [KEYS + STATE_KEYS];
+        int    state_seen;
+        real   state_values [STATE_KEYS];
         string line;
+        string text;
         reg [8*16-1:0] name;
         reg [8*16-1:0] extra;
         real   value;
@@ -110,18 +130,40 @@ module lewt_channel_model (
                 "t_bit":       begin t_bit       = value; seen[13]++; end
                 "r_track":     begin r_track     = value; seen[14]++; end
                 "start_bit":   begin start_bit   = value; seen[15]++; end
-                default: $fatal(1, "lewt_channel_model: %s: unknown name %s", path, name);
+                // The name is copied into a string before it is compared,
+                // because comparing the cast itself crashes Icarus 13.
+                default: begin
+                    text = string'(name);
+                    key  = -1;
+                    for (int k = KEYS; k < KEYS + STATE_KEYS; k++)
+                        if (text == key_name(k)) key = k;
+                    if (key < 0) $fatal(1, "lewt_channel_model: %s: unknown name %s", path, text);
+                    seen[key]++;
+                    state_values[key - KEYS] = value;
+                end
             endcase
         end
         $fclose(fd);
 
+        state_seen = 0;
+        for (int k = KEYS; k < KEYS + STATE_KEYS; k++)
+            if (seen[k] > 0) state_seen++;
         foreach (seen[k])
-            if (seen[k] != 1)
+            if (seen[k] != 1 && (k < KEYS || state_seen > 0))
                 $fatal(1, "lewt_channel_model: %s: %s given %0d times", path, key_name(k), seen[k]);
         if (i_temp <= 0.0 || i_vbe <= 0.0 || c_int <= 0.0 || gain <= 0.0 || t_bit < 0.0)
             $fatal(1, "lewt_channel_model: %s: currents, C_int, gain and delay must be positive", path);
         if (start_bit != 0.0 && start_bit != 1.0)
             $fatal(1, "lewt_channel_model: %s: start_bit must be 0 or 1", path);
+
+        state_given = state_seen > 0;
+        for (int k = 0; k < 8; k++) begin
+            i_temp_state[k] = state_given ? state_values[k] : i_temp;
+            i_vbe_state[k]  = state_given ? state_values[k + 8] : i_vbe;
+            if (i_temp_state[k] <= 0.0 || i_vbe_state[k] <= 0.0)
+                $fatal(1, "lewt_channel_model: %s: state %0d currents must be positive", path, k);
+        end
+        q_state = state_given ? state_values[16] : 0.0;
 
         param_file = path;
         loaded = 1'b1;
@@ -149,13 +191,18 @@ module lewt_channel_model (
     logic    bit_steering = 1'b0;
     logic    bit_before = 1'b0;
     logic    in_reset = 1'b0;
+    int      state_steering = 0;
+    int      state_before = 0;
 
     wire powered = (VDDA === 1'b1) && (VSSA === 1'b0);
+
+    // state index k from the Gray lines
+    wire [2:0] state_index = {g2, g2 ^ g1, g2 ^ g1 ^ g0};
 
     // current into vg over the period just ended, A
     function automatic real vg_current();
         if (!steered) return 0.0;
-        return bit_steering ? -i_vbe : i_temp;
+        return bit_steering ? -i_vbe_state[state_steering] : i_temp_state[state_steering];
     endfunction
 
     // integrator output against the comparator threshold, V. The amplifier
@@ -170,13 +217,16 @@ module lewt_channel_model (
     // charge that the period just ended delivered to C_int, C
     function automatic real period_charge();
         real q;
-        q = bit_steering ? i_vbe * period + q1_extra : -i_temp * period + q0_extra;
+        q = bit_steering ? i_vbe_state[state_steering] * period + q1_extra
+                         : -i_temp_state[state_steering] * period + q0_extra;
         if (!steered_before)
             q += q_run_start;
         else if (!bit_before && bit_steering)
             q += q01;
         else if (bit_before && !bit_steering)
             q += q10;
+        if (steered_before && state_steering != state_before)
+            q += q_state;
         return q;
     endfunction
 
@@ -189,6 +239,10 @@ module lewt_channel_model (
         steered        = powered && en && run;
         bit_steering   = latch;
         in_reset       = rst_int;
+        state_before   = state_steering;
+        if (steered && $isunknown(state_index))
+            $fatal(1, "lewt_channel_model: state lines unknown while run is high");
+        state_steering = steered ? int'(state_index) : 0;
     end
 
     // -------------------------------------------------------------------------

@@ -20,6 +20,7 @@ module lewt_model_tb;
     logic signed [9:0]  offset = '0;
     logic signed [11:0] gain = '0;
     logic               curvature = 1'b0;
+    logic               dem = 1'b0;
     wire                modulator_bit;
     wire                en;
     wire                rst_int;
@@ -27,6 +28,7 @@ module lewt_model_tb;
     wire signed  [13:0] result;
     wire         [3:0]  fraction;
     wire                ready;
+    wire         [2:0]  state;
 
     lewt_control #(.WAKE(WAKE), .N(N)) control (
         .clk       (clk),
@@ -36,12 +38,14 @@ module lewt_model_tb;
         .gain      (gain),
         .curvature (curvature),
         .\bit      (modulator_bit),
+        .dem       (dem),
         .en        (en),
         .rst_int   (rst_int),
         .run       (run),
         .result    (result),
         .fraction  (fraction),
-        .ready     (ready)
+        .ready     (ready),
+        .state     (state)
     );
 
     lewt_channel_model channel (
@@ -51,7 +55,10 @@ module lewt_model_tb;
         .en      (en),
         .rst_int (rst_int),
         .run     (run),
-        .\bit    (modulator_bit)
+        .\bit    (modulator_bit),
+        .g0      (state[0]),
+        .g1      (state[1]),
+        .g2      (state[2])
     );
 
     // -------------------------------------------------------------------------
@@ -134,19 +141,26 @@ module lewt_model_tb;
     // Trim words
     // -------------------------------------------------------------------------
     // +offset=, +gain= and +curvature= set the words, zero by default.
+    // +dem or +dem=1 rotates the states through the conversion.
     int word = 0;
 
     initial begin
         if ($value$plusargs("offset=%d", word)) offset = 10'(word);
         if ($value$plusargs("gain=%d", word)) gain = 12'(word);
         if ($value$plusargs("curvature=%d", word)) curvature = word != 0;
+        if ($value$plusargs("dem=%d", word)) dem = word != 0;
+        else if ($test$plusargs("dem")) dem = 1'b1;
     end
 
-    // ones as the logic samples them
+    // ones and state periods as the logic samples them
     int ones = 0;
+    int state_periods [8];
 
     always @(negedge clk)
-        if (run) ones += modulator_bit;
+        if (run) begin
+            ones += modulator_bit;
+            state_periods[channel.state_index]++;
+        end
 
     // -------------------------------------------------------------------------
     // Result
@@ -169,6 +183,10 @@ module lewt_model_tb;
             $fatal(1, "lewt_model_tb: %0d decision edges, expected %0d", edge_count, N);
         if (offset == 0 && gain == 0 && !curvature && result != ones)
             $fatal(1, "lewt_model_tb: result %0d with zero words, %0d ones", result, ones);
+        foreach (state_periods[k])
+            if (state_periods[k] != (dem ? N / 8 : k == 0 ? N : 0))
+                $fatal(1, "lewt_model_tb: %0d periods in state %0d with dem %0d", state_periods[k], k, dem);
+        $display("dem = %0d", dem);
         $display("count = %0d", ones);
         $display("reading = %.4f", result + fraction / 16.0);
         $finish;

@@ -19,12 +19,14 @@ module lewt_control #(
     input  logic signed [11:0] gain,
     input  logic               curvature,
     input  logic               \bit ,
+    input  logic               dem,
     output logic               en,
     output logic               rst_int,
     output logic               run,
     output logic signed [13:0] result,
     output logic        [3:0]  fraction,
-    output logic               ready
+    output logic               ready,
+    output logic        [2:0]  state
 );
 
     localparam int CYCLE_BITS = $clog2((WAKE > N ? WAKE : N) + 1);
@@ -37,6 +39,14 @@ module lewt_control #(
     localparam int STEPS         = 12;
 
     localparam int CURVE_MAGNITUDE = CURVE_WORD < 0 ? -CURVE_WORD : CURVE_WORD;
+
+    // The state index is the top three bits of the period count, so N must be
+    // eight times a power of two.
+    localparam int STATE_SHIFT = $clog2(N) - 3;
+
+    if (N < 8 || N != 8 << STATE_SHIFT) begin : n_check
+        $error("lewt_control: N is not eight times a power of two");
+    end
 
     // -------------------------------------------------------------------------
     // Falling-edge sample
@@ -99,6 +109,19 @@ module lewt_control #(
     assign x_next     = code - 14'(C27);
     assign wake_done  = rst_int && (cycles == CYCLE_BITS'(WAKE - 1));
     assign run_done   = run && (cycles == CYCLE_BITS'(N - 1));
+
+    // -------------------------------------------------------------------------
+    // Rotation state
+    // -------------------------------------------------------------------------
+    // dem is taken with the start request and held for the whole conversion.
+    // The state lines are registered, so they change with run at the edge
+    // that starts a period and never glitch between Gray neighbours.
+    logic       dem_conversion;
+    logic [2:0] index_next;
+    logic [2:0] state_next;
+
+    assign index_next = 3'((cycles + 1'b1) >> STATE_SHIFT);
+    assign state_next = (run && dem_conversion) ? index_next ^ (index_next >> 1) : 3'b000;
 
     // -------------------------------------------------------------------------
     // Shift-and-add multiplier
@@ -173,12 +196,15 @@ module lewt_control #(
             product_high     <= '0;
             product_low      <= '0;
             product_negative <= 1'b0;
+            dem_conversion   <= 1'b0;
+            state            <= '0;
         end else if (accept) begin
-            en      <= 1'b1;
-            rst_int <= 1'b1;
-            ready   <= 1'b0;
-            cycles  <= '0;
-            count   <= '0;
+            en             <= 1'b1;
+            rst_int        <= 1'b1;
+            ready          <= 1'b0;
+            cycles         <= '0;
+            count          <= '0;
+            dem_conversion <= dem;
         end else if (wake_done) begin
             rst_int <= 1'b0;
             run     <= 1'b1;
@@ -189,9 +215,11 @@ module lewt_control #(
             ready    <= 1'b1;
             result   <= code;
             fraction <= '0;
+            state    <= '0;
         end else if (run_done) begin
             en           <= 1'b0;
             run          <= 1'b0;
+            state        <= '0;
             phase        <= PHASE_SQUARE;
             step         <= '0;
             x            <= x_next;
@@ -201,6 +229,7 @@ module lewt_control #(
         end else if (en) begin
             cycles  <= cycles + 1'b1;
             count   <= count_next;
+            state   <= state_next;
         end else if (phase != PHASE_IDLE) begin
             step                        <= step + 1'b1;
             {product_high, product_low} <= product_next;

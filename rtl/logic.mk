@@ -29,11 +29,12 @@ $(LOGIC_ROOT)/build/ctl.vvp: $(LOGIC_RTL)
 # Testbenches
 # -----------------------------------------------------------------------------
 # The channel model reads one parameter file per temperature from LOGIC_PARAMS.
+# The bench writes its copies with unequal dem states into LOGIC_BUILD.
 logic-bench:
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/bench.vvp $(LOGIC_RTL) $(LOGIC_MODEL) \
 	    $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
-	vvp -n $(LOGIC_BUILD)/bench.vvp +lewt_param_dir=$(LOGIC_PARAMS) > $(LOGIC_BUILD)/bench.log; status=$$?; cat $(LOGIC_BUILD)/bench.log; \
+	vvp -n $(LOGIC_BUILD)/bench.vvp +lewt_param_dir=$(LOGIC_PARAMS) +lewt_scratch_dir=$(LOGIC_BUILD) > $(LOGIC_BUILD)/bench.log; status=$$?; cat $(LOGIC_BUILD)/bench.log; \
 	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/bench.log
 
 logic-reset:
@@ -51,7 +52,7 @@ logic-gate-bench:
 	iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_BUILD)/gate.vvp \
 	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(LOGIC_BUILD)/routed.v \
 	    $(LOGIC_MODEL) $(LOGIC_ROOT)/rtl/tb/lewt_control_tb.sv
-	vvp -n $(LOGIC_BUILD)/gate.vvp +lewt_param_dir=$(LOGIC_PARAMS) > $(LOGIC_BUILD)/gate.log; status=$$?; cat $(LOGIC_BUILD)/gate.log; \
+	vvp -n $(LOGIC_BUILD)/gate.vvp +lewt_param_dir=$(LOGIC_PARAMS) +lewt_scratch_dir=$(LOGIC_BUILD) > $(LOGIC_BUILD)/gate.log; status=$$?; cat $(LOGIC_BUILD)/gate.log; \
 	    [ $$status -eq 0 ] && grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/gate.log
 
 # The bench's parameter files are copied from a model bench run at tt, 1.8 V,

@@ -30,18 +30,20 @@ vrst      rst_n    0        pwl(0 0 2u 0 2.002u {vdd_digital})
 vstart    start    0        pwl(0 0 4.7u 0 4.702u {vdd_digital} 7.7u {vdd_digital} 7.702u 0)
 
 * ==============================================================================
-* Conversion-control logic, offset and gain words zero, curvature term off
+* Conversion-control logic, offset and gain words zero, curvature term and
+* dem off. The state lines stay in the digital domain until the channel
+* takes them.
 * ==============================================================================
 
-abridge_in  [clk rst_n start bit] [d_clk d_rst_n d_start d_bit] to_digital
+abridge_in  [clk rst_n start bit low] [d_clk d_rst_n d_start d_bit d_dem] to_digital
 aoffset     [low low low low low low low low low low] [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] to_digital
 again       [low low low low low low low low low low low low]
 +           [g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0] to_digital
 acurvature  [low] [curvature] to_digital
 actl        [d_clk d_rst_n d_start o9 o8 o7 o6 o5 o4 o3 o2 o1 o0
-+            g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 curvature d_bit]
++            g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 curvature d_bit d_dem]
 +           [d_en d_rst_int d_run d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4
-+            d_r3 d_r2 d_r1 d_r0 d_f3 d_f2 d_f1 d_f0 d_ready] ctl
++            d_r3 d_r2 d_r1 d_r0 d_f3 d_f2 d_f1 d_f0 d_ready d_state2 d_state1 d_state0] ctl
 abridge_out [d_en d_rst_int d_run d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4
 +            d_r3 d_r2 d_r1 d_r0 d_ready]
 +           [en_raw rst_int_raw run_raw r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 ready]

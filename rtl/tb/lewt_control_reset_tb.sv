@@ -22,12 +22,14 @@ module lewt_control_reset_tb;
     logic        [11:0] gain = 'x;
     logic               curvature = 1'bx;
     logic               modulator_bit = 1'bx;
+    logic               dem = 1'bx;
     logic               en;
     logic               rst_int;
     logic               run;
     logic signed [13:0] result;
     logic        [3:0]  fraction;
     logic               ready;
+    logic        [2:0]  state;
 
     // The routed netlist has its parameters built in.
 `ifdef GATE_LEVEL
@@ -42,23 +44,25 @@ module lewt_control_reset_tb;
         .gain      (gain),
         .curvature (curvature),
         .\bit      (modulator_bit),
+        .dem       (dem),
         .en        (en),
         .rst_int   (rst_int),
         .run       (run),
         .result    (result),
         .fraction  (fraction),
-        .ready     (ready)
+        .ready     (ready),
+        .state     (state)
     );
 
     // -------------------------------------------------------------------------
     // Output check
     // -------------------------------------------------------------------------
     // Each output bit that is ever X or Z at a check counts once.
-    logic [21:0] outputs;
-    logic [21:0] unknown_mask = '0;
+    logic [24:0] outputs;
+    logic [24:0] unknown_mask = '0;
     int          checks = 0;
 
-    assign outputs = {en, rst_int, run, ready, result, fraction};
+    assign outputs = {en, rst_int, run, ready, result, fraction, state};
 
     task automatic check_outputs(input int count);
         repeat (count) begin
@@ -97,6 +101,7 @@ module lewt_control_reset_tb;
         gain = 12'h9c3;
         curvature = 1'b1;
         modulator_bit = 1'b0;
+        dem = 1'b1;
         check_outputs(8);
 
         // reset released between clock edges

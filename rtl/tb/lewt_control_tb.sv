@@ -12,6 +12,7 @@ module lewt_control_tb;
     localparam int  C27        = 2091;
     localparam int  CURVE_WORD = 1193;
     localparam int  ARITHMETIC = 36;
+    localparam int  STATE_SPAN = N / 8;
 
     // -------------------------------------------------------------------------
     // Device under test
@@ -22,6 +23,7 @@ module lewt_control_tb;
     logic signed [9:0]  offset = '0;
     logic signed [11:0] gain = '0;
     logic               curvature = 1'b0;
+    logic               dem = 1'b0;
     wire                modulator_bit;
     wire                en;
     wire                rst_int;
@@ -29,6 +31,7 @@ module lewt_control_tb;
     wire signed  [13:0] result;
     wire         [3:0]  fraction;
     wire                ready;
+    wire         [2:0]  state;
 
     // The routed netlist has its parameters built in.
 `ifdef GATE_LEVEL
@@ -43,12 +46,14 @@ module lewt_control_tb;
         .gain      (gain),
         .curvature (curvature),
         .\bit      (modulator_bit),
+        .dem       (dem),
         .en        (en),
         .rst_int   (rst_int),
         .run       (run),
         .result    (result),
         .fraction  (fraction),
-        .ready     (ready)
+        .ready     (ready),
+        .state     (state)
     );
 
     lewt_channel_model channel (
@@ -58,7 +63,10 @@ module lewt_control_tb;
         .en      (en),
         .rst_int (rst_int),
         .run     (run),
-        .\bit    (modulator_bit)
+        .\bit    (modulator_bit),
+        .g0      (state[0]),
+        .g1      (state[1]),
+        .g2      (state[2])
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -87,29 +95,55 @@ module lewt_control_tb;
     // -------------------------------------------------------------------------
     int  ones_seen = 0;
     int  samples_seen = 0;
-    int  rises_seen = 0;
-    int  falls_seen = 0;
     int  unknown_seen = 0;
     int  idle_ones_seen = 0;
     bit  last_bit = 1'b0;
     int  conversions = 0;
+    bit  dem_expected = 1'b0;
+
+    // periods, bit transitions and state changes seen in each state index
+    int  periods_in [8];
+    int  rises_in [8];
+    int  falls_in [8];
+    int  changes_in [8];
+    int  last_index = 0;
+    int  misplaced_seen = 0;
+    int  state_changes = 0;
     time start_accepted = 0;
     time en_rise = 0, en_fall = 0;
     time reset_rise = 0, reset_fall = 0;
     time run_rise = 0, run_fall = 0;
     time ready_rise = 0;
 
+    function automatic int index_of(input logic [2:0] lines);
+        return {lines[2], lines[2] ^ lines[1], lines[2] ^ lines[1] ^ lines[0]};
+    endfunction
+
+    function automatic logic [2:0] gray(input int index);
+        return 3'(index ^ (index >> 1));
+    endfunction
+
+    // A period is in the wrong state when its index is not the period's
+    // place in run divided by N/8, or, without dem, not 0.
     always @(negedge clk)
         if (rst_n && run) begin
+            int index;
+            index = $isunknown(state) ? 0 : index_of(state);
+            if ($isunknown(state) || index != (dem_expected ? samples_seen / STATE_SPAN : 0))
+                misplaced_seen++;
             if (samples_seen > 0 && modulator_bit !== last_bit) begin
-                if (modulator_bit) rises_seen++;
-                else               falls_seen++;
+                if (modulator_bit) rises_in[index]++;
+                else               falls_in[index]++;
             end
+            if (samples_seen > 0 && index != last_index)
+                changes_in[index]++;
             if ($isunknown(modulator_bit))
                 unknown_seen++;
             samples_seen++;
+            periods_in[index]++;
             ones_seen += modulator_bit;
             last_bit = modulator_bit;
+            last_index = index;
         end else if (rst_n && modulator_bit === 1'b1) begin
             idle_ones_seen++;
         end
@@ -117,11 +151,18 @@ module lewt_control_tb;
     always @(posedge en) begin
         en_rise = $time;
         conversions++;
+        dem_expected = dem;
         ones_seen = 0;
         samples_seen = 0;
-        rises_seen = 0;
-        falls_seen = 0;
         unknown_seen = 0;
+        misplaced_seen = 0;
+        state_changes = 0;
+        foreach (periods_in[k]) begin
+            periods_in[k] = 0;
+            rises_in[k] = 0;
+            falls_in[k] = 0;
+            changes_in[k] = 0;
+        end
     end
     always @(negedge en)      en_fall    = $time;
     always @(posedge rst_int) reset_rise = $time;
@@ -141,7 +182,50 @@ module lewt_control_tb;
                 fail("rst_int or run high without en");
             if (ready && en)
                 fail("ready high during a conversion");
+            if (!run && state !== 3'b000)
+                fail($sformatf("state lines %b while run is low", state));
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // State changes
+    // -------------------------------------------------------------------------
+    // Each change must come with a rising edge, a whole number of states
+    // after the edge that raised run, to the Gray code of that number and
+    // from the code before it. The change back to 000 comes with the edge
+    // that drops run, eight states on. The routed netlist's unit delays put
+    // the change a few nanoseconds after its edge.
+`ifdef GATE_LEVEL
+    localparam time STATE_DELAY = 20;
+`else
+    localparam time STATE_DELAY = 0;
+`endif
+
+    time        last_rise = 0;
+    time        run_edge = 0;
+    logic [2:0] state_last = 3'b000;
+
+    always @(posedge clk) last_rise = $time;
+    always @(posedge run) run_edge = last_rise;
+
+    always @(state) begin
+        if (rst_n === 1'b1) begin
+            time elapsed;
+            int  index;
+            elapsed = last_rise - run_edge;
+            index   = elapsed / (STATE_SPAN * PERIOD);
+            state_changes++;
+            if ($time - last_rise > STATE_DELAY)
+                fail($sformatf("state lines changed %t after the rising edge", $time - last_rise));
+            if (!dem_expected)
+                fail($sformatf("state lines changed to %b in a conversion without dem", state));
+            else if (elapsed % (STATE_SPAN * PERIOD) != 0 || index < 1 || index > 8)
+                fail($sformatf("state lines changed to %b at edge %0d of run", state, elapsed / PERIOD));
+            else if (state !== gray(index % 8) || state_last !== gray(index - 1))
+                fail($sformatf("state lines changed from %b to %b at edge %0d of run, expected %b to %b",
+                               state_last, state, elapsed / PERIOD, gray(index - 1), gray(index % 8)));
+        end
+        state_last = state;
     end
 
     // -------------------------------------------------------------------------
@@ -155,6 +239,11 @@ module lewt_control_tb;
     // takes the transition charges from the transitions seen in the bit. The
     // threshold also moves with the amplifier's tracking error, which follows
     // the last period's current, so the window grows by that much each side.
+    //
+    // With dem each state converts its own ratio, so the balance is taken
+    // state by state, each in its own step. The voltage left at each state
+    // change then weighs in by the difference of the two states' inverse
+    // steps, which widens the window by that much.
     real ideal_count;
     real balance_count;
     real window_below;
@@ -162,28 +251,62 @@ module lewt_control_tb;
 
     task automatic predict_count();
         real seconds;
-        real zero_charge;
-        real one_charge;
-        real step;
+        real zero_charge [8];
+        real one_charge [8];
+        real step [8];
+        real below [8];
+        real above [8];
         real threshold;
         real tracking;
+        real largest;
+        real charge;
+        int  first;
+        int  last;
+        int  previous;
 
-        seconds     = PERIOD * 1.0e-9;
-        zero_charge = channel.i_temp * seconds - channel.q0_extra;
-        one_charge  = channel.i_vbe * seconds + channel.q1_extra;
-        step        = zero_charge + one_charge;
-        threshold   = (channel.cmp_offset - channel.vg_offset) * (1.0 + channel.gain) / channel.gain;
+        seconds   = PERIOD * 1.0e-9;
+        threshold = (channel.cmp_offset - channel.vg_offset) * (1.0 + channel.gain) / channel.gain;
+        first     = -1;
+        last      = -1;
+        largest   = 0.0;
 
-        ideal_count   = N * zero_charge / step;
-        balance_count = (N * zero_charge - channel.q_run_start - rises_seen * channel.q01
-                         - falls_seen * channel.q10 + channel.c_int * threshold) / step;
-        window_below  = (zero_charge - (channel.q10 < 0.0 ? channel.q10 : 0.0)) / step;
-        window_above  = (one_charge + (channel.q01 > 0.0 ? channel.q01 : 0.0)) / step;
-        tracking      = (channel.r_track < 0.0 ? -channel.r_track : channel.r_track)
-                        * (channel.i_temp > channel.i_vbe ? channel.i_temp : channel.i_vbe)
-                        * (1.0 + channel.gain) / channel.gain * channel.c_int / step;
-        window_below += tracking;
-        window_above += tracking;
+        ideal_count   = 0.0;
+        balance_count = 0.0;
+        for (int k = 0; k < 8; k++) begin
+            if (periods_in[k] == 0) continue;
+            zero_charge[k] = channel.i_temp_state[k] * seconds - channel.q0_extra;
+            one_charge[k]  = channel.i_vbe_state[k] * seconds + channel.q1_extra;
+            step[k]        = zero_charge[k] + one_charge[k];
+            tracking       = (channel.r_track < 0.0 ? -channel.r_track : channel.r_track)
+                             * (channel.i_temp_state[k] > channel.i_vbe_state[k]
+                                ? channel.i_temp_state[k] : channel.i_vbe_state[k])
+                             * (1.0 + channel.gain) / channel.gain * channel.c_int;
+            below[k]       = zero_charge[k] - (channel.q10 < 0.0 ? channel.q10 : 0.0) + tracking;
+            above[k]       = one_charge[k] + (channel.q01 > 0.0 ? channel.q01 : 0.0) + tracking;
+            largest        = below[k] > largest ? below[k] : largest;
+            largest        = above[k] > largest ? above[k] : largest;
+
+            charge = periods_in[k] * zero_charge[k] - rises_in[k] * channel.q01
+                   - falls_in[k] * channel.q10 - changes_in[k] * channel.q_state;
+            if (first < 0) begin
+                first   = k;
+                charge += channel.c_int * threshold - channel.q_run_start;
+            end
+            ideal_count   += periods_in[k] * zero_charge[k] / step[k];
+            balance_count += charge / step[k];
+            last = k;
+        end
+
+        window_below = below[last] / step[last];
+        window_above = above[last] / step[last];
+        previous = first;
+        for (int k = first + 1; k <= last; k++) begin
+            if (periods_in[k] == 0) continue;
+            charge = largest * (1.0 / step[previous] - 1.0 / step[k]);
+            window_below += charge < 0.0 ? -charge : charge;
+            window_above += charge < 0.0 ? -charge : charge;
+            previous = k;
+        end
     endtask
 
     // -------------------------------------------------------------------------
@@ -205,6 +328,48 @@ module lewt_control_tb;
         y = 16 * x + (curve ? rounded(CURVE_WORD * x * x, 64'd1 << 22) : 0);
         return 16 * C27 + y + rounded(gain_word * y, 64'd1 << 15);
     endfunction
+
+    // -------------------------------------------------------------------------
+    // Unequal states
+    // -------------------------------------------------------------------------
+    // The states' currents are moved apart by a few percent each, as a
+    // mismatched bank and amplifier would move them, and each state change
+    // is given a charge, so that a state out of place moves the count. The
+    // terms are appended to a copy of the parameter file, which the model
+    // then reads.
+    localparam real CHANGE_CHARGE = -40.0e-15;
+
+    real   temp_spread [8] = '{2.0, -0.5, 1.5, -2.0, 2.0, 3.5, 0.5, 1.0};
+    real   vbe_spread  [8] = '{-1.0, 2.0, -2.5, 0.5, 1.5, -0.5, 3.0, -2.0};
+    string scratch_dir;
+
+    task automatic use_spread_params(input string name, input real temp);
+        int    source;
+        int    copy;
+        string line;
+        string path;
+
+        use_params(name, temp);
+        path   = {scratch_dir, "/spread_", name};
+        source = $fopen({param_dir, "/", name}, "r");
+        copy   = $fopen(path, "w");
+        if (source == 0 || copy == 0)
+            $fatal(1, "cannot copy %s/%s to %s", param_dir, name, path);
+        while ($fgets(line, source))
+            $fwrite(copy, "%s", line);
+        $fclose(source);
+
+        foreach (temp_spread[k])
+            $fwrite(copy, "i_temp_%0d %.12e\n", k, channel.i_temp * (1.0 + temp_spread[k] / 100.0));
+        foreach (vbe_spread[k])
+            $fwrite(copy, "i_vbe_%0d %.12e\n", k, channel.i_vbe * (1.0 + vbe_spread[k] / 100.0));
+        $fwrite(copy, "q_state %.12e\n", CHANGE_CHARGE);
+        $fclose(copy);
+
+        channel.load(path);
+        if (!channel.state_given || channel.q_state != CHANGE_CHARGE)
+            fail($sformatf("%s: state terms not taken", path));
+    endtask
 
     // -------------------------------------------------------------------------
     // Stimulus helpers
@@ -256,6 +421,14 @@ module lewt_control_tb;
             fail($sformatf("%s: %0d falling edges inside run, expected %0d", label, samples_seen, N));
         if (unknown_seen > 0)
             fail($sformatf("%s: bit unknown at %0d falling edges inside run", label, unknown_seen));
+        if (misplaced_seen > 0)
+            fail($sformatf("%s: %0d periods in the wrong state", label, misplaced_seen));
+        if (state_changes != (dem_expected ? 8 : 0))
+            fail($sformatf("%s: %0d state changes, expected %0d", label, state_changes,
+                           dem_expected ? 8 : 0));
+        foreach (periods_in[k])
+            if (periods_in[k] != (dem_expected ? STATE_SPAN : k == 0 ? N : 0))
+                fail($sformatf("%s: %0d periods in state %0d", label, periods_in[k], k));
 
         if (gain == 0 && !curvature && (result !== 14'(ones_seen - offset) || fraction !== 4'd0))
             fail($sformatf("%s: result %0d + %0d/16, expected %0d - %0d", label, result, fraction,
@@ -272,8 +445,8 @@ module lewt_control_tb;
             if (ones_seen != forced_count)
                 fail($sformatf("%s: %0d ones with the bit forced, expected %0d", label,
                                ones_seen, forced_count));
-            $display("%-40s %6.1f %7d %6d %6d %2d %7d %3d %9s %9s %9s", label, channel.temp, offset,
-                     gain, ones_seen, curvature, result, fraction, "-", "-", "-");
+            $display("%-40s %6.1f %3d %7d %6d %6d %2d %7d %3d %9s %9s %9s", label, channel.temp,
+                     dem_expected, offset, gain, ones_seen, curvature, result, fraction, "-", "-", "-");
             return;
         end
 
@@ -282,17 +455,19 @@ module lewt_control_tb;
         if (deviation < -window_below - 1.0e-3 || deviation > window_above + 1.0e-3)
             fail($sformatf("%s: count %0d, balance %.3f, outside -%.3f to +%.3f", label,
                            ones_seen, balance_count, window_below, window_above));
-        $display("%-40s %6.1f %7d %6d %6d %2d %7d %3d %9.2f %9.2f %9.3f", label, channel.temp, offset,
-                 gain, ones_seen, curvature, result, fraction, ideal_count, balance_count, deviation);
+        $display("%-40s %6.1f %3d %7d %6d %6d %2d %7d %3d %9.2f %9.2f %9.3f", label, channel.temp,
+                 dem_expected, offset, gain, ones_seen, curvature, result, fraction, ideal_count,
+                 balance_count, deviation);
     endtask
 
     task automatic convert(input string label, input int trim, input int forced_count = -1,
-                           input int gain_word = 0, input bit curve = 1'b0);
+                           input int gain_word = 0, input bit curve = 1'b0, input bit rotate = 1'b0);
         int previous;
         previous = conversions;
         offset = 10'(trim);
         gain = 12'(gain_word);
         curvature = curve;
+        dem = rotate;
         start_accepted = $time;
         pulse_start();
         finish_conversion(label, previous + 1, forced_count);
@@ -311,13 +486,18 @@ module lewt_control_tb;
     int    word_gains   [6] = '{0, 2047, -2048, 300, -1, 655};
     bit    word_curves  [6] = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
 
+    int    plain_counts [3];
+
     initial begin : sequence_main
         int previous;
         int idle_before;
+        int plain_count;
 
         $timeformat(-9, 0, " ns", 0);
         if (!$value$plusargs("lewt_param_dir=%s", param_dir))
             $fatal(1, "no +lewt_param_dir=PATH for the model parameter files");
+        if (!$value$plusargs("lewt_scratch_dir=%s", scratch_dir))
+            $fatal(1, "no +lewt_scratch_dir=PATH for the copied parameter files");
 
         cycles(3);
         rst_n = 1'b1;
@@ -325,14 +505,15 @@ module lewt_control_tb;
         if (en || rst_int || run || ready || result !== 0)
             fail("outputs not idle after reset");
 
-        $display("%-40s %6s %7s %6s %6s %2s %7s %3s %9s %9s %9s", "conversion", "temp", "offset",
-                 "gain", "count", "K", "result", "/16", "N*mu", "balance", "deviation");
+        $display("%-40s %6s %3s %7s %6s %6s %2s %7s %3s %9s %9s %9s", "conversion", "temp", "dem",
+                 "offset", "gain", "count", "K", "result", "/16", "N*mu", "balance", "deviation");
 
         // model count and offsets
         foreach (param_files[f]) begin
             use_params(param_files[f], param_temps[f]);
             foreach (trims[t])
                 convert($sformatf("%s offset %0d", param_files[f], trims[t]), trims[t]);
+            plain_counts[f] = ones_seen;
         end
 
         // trim arithmetic around the model count
@@ -342,6 +523,23 @@ module lewt_control_tb;
                 convert($sformatf("%s words %0d %0d %0d", param_files[f], word_offsets[w],
                                   word_gains[w], word_curves[w]),
                         word_offsets[w], -1, word_gains[w], word_curves[w]);
+        end
+
+        // dem with equal states, which must count as without dem
+        foreach (param_files[f]) begin
+            use_params(param_files[f], param_temps[f]);
+            convert($sformatf("%s dem offset 123", param_files[f]), 123, -1, 0, 1'b0, 1'b1);
+            if (ones_seen != plain_counts[f])
+                fail($sformatf("%s: %0d ones with dem and equal states, %0d without", param_files[f],
+                               ones_seen, plain_counts[f]));
+            convert($sformatf("%s dem words 90 655 1", param_files[f]), 90, -1, 655, 1'b1, 1'b1);
+        end
+
+        // dem with unequal states
+        foreach (param_files[f]) begin
+            use_spread_params(param_files[f], param_temps[f]);
+            convert($sformatf("%s unequal states, dem", param_files[f]), 0, -1, 0, 1'b0, 1'b1);
+            convert($sformatf("%s unequal states", param_files[f]), 0);
         end
 
         // full scale with the latch forced
@@ -474,6 +672,66 @@ module lewt_control_tb;
             fail("outputs not idle after reset in wake");
         convert("after reset in wake", 45);
 
+        // start pulses and dem changes in a dem conversion
+        use_spread_params("tt_27.txt", 27.0);
+        previous = conversions;
+        offset = 10'sd0;
+        gain = '0;
+        curvature = 1'b0;
+        dem = 1'b1;
+        start_accepted = $time;
+        pulse_start();
+        dem = 1'b0;
+        cycles(WAKE / 2);
+        pulse_start();
+        cycles(WAKE / 2 + 3 * STATE_SPAN / 2);
+        pulse_start();
+        dem = 1'b1;
+        cycles(STATE_SPAN);
+        dem = 1'b0;
+        finish_conversion("dem start pulses and changes ignored", previous + 1);
+        plain_count = ones_seen;
+        cycles(WAKE + N + 8);
+        if (conversions != previous + 1 || !ready)
+            fail("start pulse during a dem conversion was kept");
+
+        // dem raised after the start
+        previous = conversions;
+        start_accepted = $time;
+        pulse_start();
+        dem = 1'b1;
+        cycles(WAKE + N / 2);
+        dem = 1'b0;
+        cycles(1);
+        dem = 1'b1;
+        finish_conversion("dem raised after start ignored", previous + 1);
+        if (ones_seen == plain_count)
+            fail("unequal states counted alike with and without dem");
+
+        // reset during a dem run
+        previous = conversions;
+        start_accepted = $time;
+        pulse_start();
+        cycles(WAKE + 5 * STATE_SPAN / 2);
+        if (state !== gray(2))
+            fail($sformatf("state lines %b half way through state 2", state));
+        #150 rst_n = 1'b0;
+        #20;
+        if (en !== 1'b0 || run !== 1'b0 || state !== 3'b000)
+            fail("asynchronous reset did not clear the state lines");
+        cycles(3);
+        rst_n = 1'b1;
+        cycles(WAKE + N);
+        if (en || ready || conversions != previous + 1)
+            fail("dem conversion resumed after reset");
+        convert("after reset in dem run", 0, -1, 0, 1'b0, 1'b1);
+
+        // dem held high while idle
+        dem = 1'b1;
+        cycles(2 * WAKE);
+        dem = 1'b0;
+        use_params("tt_27.txt", 27.0);
+
         // start already high at reset release
         start = 1'b1;
         rst_n = 1'b0;
@@ -493,7 +751,7 @@ module lewt_control_tb;
 
     // Watchdog well beyond the sequence above.
     initial begin
-        #(80 * (WAKE + N) * PERIOD);
+        #(120 * (WAKE + N) * PERIOD);
         $fatal(1, "watchdog expired before the sequence ended");
     end
 

@@ -20,12 +20,14 @@ module lewt_trim_tb;
     logic signed [11:0] gain = '0;
     logic               curvature = 1'b0;
     logic               modulator_bit = 1'b0;
+    logic               dem = 1'b0;
     wire                en;
     wire                rst_int;
     wire                run;
     wire signed  [13:0] result;
     wire         [3:0]  fraction;
     wire                ready;
+    wire         [2:0]  state;
 
     lewt_control #(.WAKE(WAKE), .N(N)) dut (
         .clk       (clk),
@@ -35,12 +37,14 @@ module lewt_trim_tb;
         .gain      (gain),
         .curvature (curvature),
         .\bit      (modulator_bit),
+        .dem       (dem),
         .en        (en),
         .rst_int   (rst_int),
         .run       (run),
         .result    (result),
         .fraction  (fraction),
-        .ready     (ready)
+        .ready     (ready),
+        .state     (state)
     );
 
     always #(PERIOD / 2) clk = ~clk;

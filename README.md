@@ -177,12 +177,14 @@ below.
 | gain | in | 12 | signed gain word, G = gain / 2^15 (-6.25 to +6.247 %) |
 | curvature | in | 1 | adds the curvature term K x^2, K = 1193 / 2^26 |
 | bit | in | 1 | modulator bit, sampled on the falling clock edge |
+| dem | in | 1 | steps the state lines through a conversion, taken as a start is accepted (a change during a conversion acts at the next one) |
 | en | out | 1 | analog power enable |
 | rst_int | out | 1 | holds the integrator in reset for 64 cycles |
 | run | out | 1 | conversion window of N cycles |
 | result | out | 14 | signed result, whole counts (count minus offset with gain zero and curvature low) |
 | fraction | out | 4 | sixteenths of a count below result |
 | ready | out | 1 | result valid until the next accepted start |
+| state | out | 3 | Gray code of the state index while run and the taken dem are high, else 000 |
 
 ## 4 Use
 

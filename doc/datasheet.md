@@ -73,12 +73,14 @@ The conversion-control logic lewt_control has the ports listed below.
 | gain | in | 12 | signed gain word, G = gain / 2^15 (-6.25 to +6.247 %) |
 | curvature | in | 1 | adds the curvature term K x^2, K = 1193 / 2^26 |
 | bit | in | 1 | modulator bit, sampled on the falling clock edge |
+| dem | in | 1 | steps the state lines through a conversion, taken as a start is accepted (a change during a conversion acts at the next one) |
 | en | out | 1 | analog power enable |
 | rst_int | out | 1 | holds the integrator in reset for 64 cycles |
 | run | out | 1 | conversion window of N cycles |
 | result | out | 14 | signed result, whole counts (count minus offset with gain zero and curvature low) |
 | fraction | out | 4 | sixteenths of a count below result |
 | ready | out | 1 | result valid until the next accepted start |
+| state | out | 3 | Gray code of the state index while run and the taken dem are high, else 000 |
 
 The result is computed from the count as
 
@@ -105,6 +107,15 @@ listed below.
 The two roundings add at most 0.065 count (0.010 C) to any result. Over the
 whole range of count (0 to 4096), offset and gain the result lies between
 -546 and +4884 counts (logic testbench), inside its 14 bits.
+
+The state lines serve dem mode, the rotation of the matched sources and the
+chopping of the PTAT amplifier. While run and the taken dem are high, the
+state index steps from 0 to 7, each value held for exactly N/8 periods and
+changed only on the rising clock edge that starts a period. The lines carry
+its Gray code, 000, 001, 011, 010, 110, 111, 101 and 100, so exactly one line
+changes at each step, and they return to 000 with the end of run. N must be
+eight times a power of two. The analog channel does not take the lines yet,
+so dem must be held low, and every figure of this datasheet is of plain mode.
 
 ## 3 Operating conditions
 

@@ -1111,3 +1111,74 @@ bench on the RTL and on the routed netlist, the reset test, and the flow
 Not run: the trim rows at the crossings of `make crossings`, the trim modes
 on transistor conversions (the long conversions of section 12 ran with the
 words at zero), and a procedure with noisy, averaged readings.
+
+## 14 dem mode
+
+### 14.1 State lines in the logic
+
+lewt_control takes dem as a start is accepted and drives the 3-bit output
+state. The state index is the top three bits of the period count, so it
+steps every N/8 periods without a counter of its own, and its Gray code is
+registered beside run, so the lines change only on the edge that starts a
+period and never pass through a third value. With dem low, or with run low,
+the lines are 000 and the logic is as before. The logic testbench checks the
+length and edge of every state, the Gray sequence, the return to 000 with
+the end of run and with dem low, a start pulse and a reset during a dem
+conversion, and conversions of the channel model with unequal state currents
+against a charge balance taken state by state (68 conversions, no failure).
+The model follows the lines, with the currents of each state and the charge
+of a state change as optional parameters, and every present parameter file
+gives the figures it gave before. The flow gives 300.1 ns of setup slack
+and 0.24 ns of hold slack, with no DRC or antenna violation.
+
+In the channel decks the lines stay in the digital domain with dem low,
+because lewt_channel does not take them yet.
+
+### 14.2 The analog blocks, built but not yet in the channel
+
+The rotated bank, the chopped PTAT amplifier and the non-overlapping state
+pairs in lewt_power are drawn and simulated on the branch dem, which is not
+yet merged. The bank holds four vbp units and two vbv units with their
+cascodes, a PMOS switch from each unit to each of its roles, the position
+decode and the swap of the NMOS return pair. A1 swaps its input pair as
+devices and its three mirror stacks diode for output through lvt
+transmission gates, and lewt_power gives each state line a pair that is low
+on both sides for 3.2 ns at ff_hot and 6.4 ns at ss_cold. The bank is drawn
+in 13,912 um2 with its six units in one common-centroid array and a dummy
+ring, the core in 42,227 um2 with a 5 by 5 pnp array and a ring of dummies,
+both DRC-clean and LVS-matched (56,139 um2 together, against 106,580 um2
+before).
+
+On the schematics, at tt with 30 samples, the mismatch sigma of the mean of
+the eight states' DC ratios after one-point trim is 0.204 C at -40 C and
+0.149 C at 85 C, against 0.654 C and 0.510 C in plain mode on the same
+samples, and the systematic error with dem high is 0.640 C. With a fixed
+stand-in for the bank, both bias loops keep 51.7 to 58.6 degrees of margin
+in both chopper polarities at the three corners, on the schematic and on
+the extracted core, and a state change of the extracted bank alone puts at
+most 10.2 fC into vg.
+
+### 14.3 Why the branch is not merged
+
+With the new bank every DC point needs gmin stepping, about 2,000 Newton
+iterations for the first operating point against 500 before, so a
+frontend_dc mismatch sample takes 62 s against 4 s, and the nominal sweeps
+at tt 8 minutes. The core with a fixed stand-in for the bank converges as
+before, so the cause lies in the bank or in its decode. At that cost the
+mismatch samples alone would add about 10 minutes to CI on 8 cores. The cause
+must be found before the branch can be merged, and the R15 conversion pair,
+the model bench in dem mode, the state-change bench on the whole front end
+and the crossings remain to be run.
+
+### 14.4 What was run and what was not
+
+Run: the logic testbench, the reset test and the flow (`signoff sim
+signoff/lewt.toml logic_flow logic_bench logic_reset`), the channel bench at
+tt with the new d_cosim ports, the measurement tests, and on the branch
+frontend_dc at tt on the schematics with 30 samples and on the extracted
+cells with 4 samples, each block at the three CI corners in block decks outside the project, and DRC and LVS of both drawn
+cells.
+
+Not run on the branch: the full sign-off, `make crossings`, the state-change
+and bias_ac benches on the whole front end, and any channel conversion with
+dem high.
