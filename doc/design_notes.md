@@ -1176,8 +1176,8 @@ Run: the logic testbench, the reset test and the flow (`signoff sim
 signoff/lewt.toml logic_flow logic_bench logic_reset`), the channel bench at
 tt with the new d_cosim ports, the measurement tests, and on the branch
 frontend_dc at tt on the schematics with 30 samples and on the extracted
-cells with 4 samples, each block at the three CI corners in block decks outside the project, and DRC and LVS of both drawn
-cells.
+cells with 4 samples, each block at the three CI corners in block decks
+outside the project, and DRC and LVS of both drawn cells.
 
 Not run on the branch: the full sign-off, `make crossings`, the state-change
 and bias_ac benches on the whole front end, and any channel conversion with
