@@ -56,16 +56,16 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C) and over the temperatures a row names. All
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_crossing.toml,
-lewt_mirror_bank.toml and lewt_trim.toml) on a clean clone on 2026-12-24,
-which took 31.4 minutes on 8 cores: 20.9 minutes in the specification pass of
-signoff/lewt.toml and 8.8 in its four planted faults. That is over the 30
+lewt_mirror_bank.toml and lewt_trim.toml) on a clean clone of the commit
+that added the dem input to the logic, on 2026-12-24, which took 33.3
+minutes on 8 cores: 22.0 minutes in the specification pass of
+signoff/lewt.toml and 9.2 in its four planted faults. That is over the 30
 minutes aimed at. The last run before the trim arithmetic, earlier the same
-day, took 25.8 minutes (18.5 and 6.3), and three other runs of the trim
-arithmetic took 30.6 to 32.9 minutes (design notes, section 13.5). A run of
-a later commit that changed documents only gave the same figures in 33.1
-minutes (21.7 and 9.3). Every row
-that this run shares with the run before the trim arithmetic gave the same
-value, except the logic's setup and hold slack.
+day, took 25.8 minutes (18.5 and 6.3), and the runs of the trim arithmetic
+took 30.6 to 33.1 minutes (design notes, section 13.5). Every row of this run
+has the value of the last run of the trim arithmetic except the logic's
+setup and hold slack, and every row that it shares with the run before the
+trim arithmetic has that run's value except the same two.
 The model bench, about 3 minutes a run alone, runs twice at each corner and
 three more times for each of the two faults that its rows catch. The source column says which cells the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
@@ -94,7 +94,7 @@ their capacitance-only extraction and the other cells from their schematics.
 | mirror bank alone, charge per steering transition (project row) | 2 fC | 1.90 fC (ff_hot) | extracted bank |
 | DRC errors and LVS of the drawn cells | 0, match | 0, match | layout |
 | logic bench failures, RTL around the model | 0 | 0 | RTL and model |
-| logic setup and hold slack | 0 ns | 299.7 ns and 0.24 ns | routed sky130hd |
+| logic setup and hold slack | 0 ns | 300.1 ns and 0.24 ns | routed sky130hd |
 | logic DRC and antenna violations | 0 | 0 and 0 | routed sky130hd |
 | model minus transistor count, 128 cycles at 27 C | ±2 | 0 | model and extracted |
 | model minus transistor balance, 128 cycles at 27 C (project row) | ±0.05 | +0.005 (tt) | model and extracted |
