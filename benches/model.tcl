@@ -12,9 +12,6 @@ namespace eval bench {
     variable trim_supply 1.8
     variable trim_temp 27
     variable channel_temp 27
-
-    # ngspice runs by name: pid, log, status, outputs, started, done
-    variable runs {}
 }
 
 # ------------------------------------------------------------------------------
@@ -84,41 +81,17 @@ proc bench::inlined {source {parents {}}} {
     return $out
 }
 
-# Starts one ngspice run in the run folder, in the background. Its outputs
-# are removed first, so a run that stops early cannot leave an old file
-# behind. The shell writes ngspice's exit code into a status file once it has
-# ended. (The end of file on a pipe from each run came late: a run's end was
-# seen only once an ngspice started before it had ended too.)
-proc bench::start {name deck outputs} {
-    variable runs
+# Runs one ngspice deck in the run folder and checks its exit code, log and
+# outputs. Its outputs are removed first, so a run that stops early cannot
+# leave an old file behind.
+proc bench::simulate {name deck outputs} {
     set dir $::env(SIGNOFF_DIR)
     set log [file join $dir model_$name.log]
-    set status [file join $dir model_$name.status]
-    foreach path [list {*}[lmap output $outputs {file join $dir $output}] $status $status.part] {
-        file delete -force $path
+    foreach output $outputs { file delete -force [file join $dir $output] }
+    set started [clock seconds]
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $dir $deck $log}]} {
+        error "ngspice $name failed ([lrange $::errorCode 0 2]), see $log"
     }
-    set pid [exec sh -c {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.part"; mv "$4.part" "$4"} \
-        sh $dir $deck $log $status &]
-    dict set runs $name [dict create pid $pid log $log status $status outputs $outputs \
-        started [clock seconds] done 0]
-}
-
-# Waits for one run and checks its exit code, log and outputs
-proc bench::finish {name} {
-    variable runs
-    dict with runs $name {}
-    while {![file exists $status]} {
-        if {![file exists /proc/$pid]} {
-            after 2000
-            if {![file exists $status]} { error "ngspice $name ended without an exit code, see $log" }
-        }
-        after 1000
-    }
-    dict set runs $name done 1
-    set channel [open $status r]
-    set code [string trim [read $channel]]
-    close $channel
-    if {$code ne "0"} { error "ngspice $name exited with '$code', see $log" }
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -126,20 +99,9 @@ proc bench::finish {name} {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} { error "ngspice $name: $line" }
     }
     foreach output $outputs {
-        if {![file exists [file join $::env(SIGNOFF_DIR) $output]]} { error "ngspice $name wrote no $output" }
+        if {![file exists [file join $dir $output]]} { error "ngspice $name wrote no $output" }
     }
     puts "$name: [expr {[clock seconds] - $started}] s"
-}
-
-# Stops the runs still under way, when the bench fails
-proc bench::stop {} {
-    variable runs
-    dict for {name run} $runs {
-        if {![dict get $run done]} {
-            catch {exec pkill -P [dict get $run pid]}
-            catch {exec kill [dict get $run pid]}
-        }
-    }
 }
 
 proc bench::icarus {name cycles} {
@@ -217,30 +179,27 @@ proc bench::main {} {
     }
     if {$supply eq {}} { error "corner supply $::env(SIGNOFF_VDD) V is not a front-end sweep supply" }
 
-    # block runs: the channel's conversion beside the front-end sweeps and,
-    # after them, the three transfer runs side by side, whose balance current
-    # the sweeps set
-    start channel [deck channel benches/model_channel.sp "model bench, 128-cycle conversion" \
-        $channel_temp] {channel_dc.txt channel_int.txt}
-
+    # block runs, one after another: signoff gives a command bench one core,
+    # and runs of its own beside each other would take the cores of the
+    # benches that signoff runs beside this one. The sweeps set the transfer
+    # runs' balance current.
     set outputs {}
     foreach candidate $model::supplies {
         lappend outputs sweep_${candidate}_temp.txt sweep_${candidate}_vbe.txt
     }
-    start frontend_dc [deck frontend_dc benches/frontend_dc.sp "model bench, front-end sweeps"] $outputs
-    finish frontend_dc
+    simulate frontend_dc [deck frontend_dc benches/frontend_dc.sp "model bench, front-end sweeps"] $outputs
     foreach candidate $model::supplies {
         set sweep($candidate) [lewt::sweep $dir $candidate]
     }
     foreach temp $model::transfer_temps {
         lassign [model::currents $sweep($supply) $temp] itemp ivbe
         set params [dict create transfer_temp $temp i_temp $itemp i_vbe $ivbe]
-        start transfer_$temp [deck transfer_$temp benches/model_transfer.sp \
+        simulate transfer_$temp [deck transfer_$temp benches/model_transfer.sp \
             "model bench, charge per period at $temp C" {} $params] \
             [list transfer_${temp}_dc.txt transfer_${temp}_wave.txt]
     }
-    foreach temp $model::transfer_temps { finish transfer_$temp }
-    finish channel
+    simulate channel [deck channel benches/model_channel.sp "model bench, 128-cycle conversion" \
+        $channel_temp] {channel_dc.txt channel_int.txt}
 
     # front end
     lassign [model::currents $sweep($supply) $channel_temp] itemp_27 ivbe_27
@@ -456,7 +415,6 @@ proc bench::main {} {
 }
 
 if {[catch {bench::main} message]} {
-    bench::stop
     puts stderr "model: $message"
     exit 1
 }

@@ -66,8 +66,11 @@ took 30.6 to 33.1 minutes (design notes, section 13.5). Every row of this run
 has the value of the last run of the trim arithmetic except the logic's
 setup and hold slack, and every row that it shares with the run before the
 trim arithmetic has that run's value except the same two.
-The model bench, about 3 minutes a run alone, runs twice at each corner and
-three more times for each of the two faults that its rows catch. The source column says which cells the figure was simulated from.
+The model bench runs its ngspice decks one after another, on the one core
+that signoff counts for it, about 5.5 minutes a run at tt (design notes,
+section 10.4). It runs twice at each corner and three more times for each
+of the two faults that its rows catch. The source column says which cells
+the figure was simulated from.
 "Extracted" means that the bias core and the mirror bank are simulated from
 their capacitance-only extraction and the other cells from their schematics.
 

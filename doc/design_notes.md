@@ -497,23 +497,24 @@ Three causes, and what was done:
   out; model_transfer takes its balance current and its I_TEMP and I_VBE from
   the bench's sweep at the transfer temperature. At 27 C that sweep value is
   interpolated between 25 and 30 C, 0.008 fC a period away from the copy's.
-- The runs went one after another. The channel conversion now runs beside the
-  front-end sweeps, and the three transfer runs side by side after them.
+- The runs went one after another. They still do, because signoff counts a
+  command bench as one core (section 10.4).
 - The conversion ran with the trapezoidal rule at 2 ns (8.4). Gear
   integration at 5 ns gave the same bits, t_bit within 0.4 ns, transition
   charges within 0.3 fC and a transistor balance within 0.004 count at all
   three corners, in 60 % of the time; Gear at 10 ns spread the transition
   charges by 8 fC at ff_hot and was not taken.
 
-A run now takes about 3 minutes at each corner (run D7 of the datasheet,
-where the channel conversion took 155 to 171 s). model_agreement stayed 0
-counts at every corner, and model_balance went from +0.006, +0.003 and -0.002 to +0.003, +0.000 and
-+0.001 count at tt, ss_cold and ff_hot. Five clean-clone runs of `.ci/run`
-then took 24, 27, 29, 29 and 21 minutes, with the same figures; the fifth, on
-the benches as they stand, spent 15.4 minutes in the specification pass of
-signoff/lewt.toml and 4.9 in its planted faults. The same runs took longer in the later passes
-(the channel run at tt 157 to 210 s), and the third had other simulations
-beside it. The margin to 30 minutes is thin. The end of the specification
+A run took about 3 minutes at each corner with its ngspice runs side by side
+(run D7 of the datasheet, where the channel conversion took 155 to 171 s),
+and takes about 5.5 minutes with them one after another (section 10.4).
+model_agreement stayed 0 counts at every corner, and model_balance went from
++0.006, +0.003 and -0.002 to +0.003, +0.000 and +0.001 count at tt, ss_cold
+and ff_hot. Five clean-clone runs of `.ci/run` then took 24, 27, 29, 29 and
+21 minutes, with the same figures; the fifth spent 15.4 minutes in the
+specification pass of signoff/lewt.toml and 4.9 in its planted faults. The
+same runs took longer in the later passes (the channel run at tt 157 to
+210 s), and the third had other simulations beside it. The margin to 30 minutes is thin. The end of the specification
 pass is the three transfer runs, which signoff starts last, after the model
 bench's runs. Listing the benches longest first in lewt.toml did not change
 that order, and was undone. The transfer deck by Gear integration at 5 ns
@@ -558,6 +559,36 @@ at ss_cold and 0.593 C at ff_hot, and at 85 C 0.505, 0.513 and 0.475 C
 The worst, 0.676 C at ss_cold, met 0.7 C with a margin of 3.5 percent. These
 figures are from before the wake-up fix of section 11; the table of section
 11.4 gives them after it.
+
+### 10.4 The model bench's runs and the cores
+
+signoff runs as many benches side by side as it counts cores, and counts a
+command bench as one core. The model bench ran its channel conversion beside
+its front-end sweeps and then its three transfer runs side by side, so up to
+four ngspice runs stood on the one core counted for it, and up to 24 while
+the six model bench runs of the specification pass overlapped. Where the
+machine's cores are fewer or slower than signoff counts, the benches beside
+them slowed towards their time-outs. With signoff counting 8 cores on 4 of
+this machine's (`taskset -c 0-3 signoff run signoff/lewt.toml --only spec
+-j 8`), 23 ngspice runs stood on the 4 cores, and the channel run started
+20 mV below the threshold took 912 s against the bench's 20-minute time-out;
+it takes 268 s with a core of its own.
+
+The model bench now runs its five ngspice decks one after another: the
+front-end sweeps, the transfer runs at -40, 27 and 85 C, then the channel
+conversion. A run at tt with one core of its own took 5.5 minutes
+(`taskset -c 2 signoff sim signoff/lewt.toml model --corner tt --at
+temp=27`: sweeps 31 s, transfer runs 45 to 51 s, channel conversion 134 s,
+the rest Icarus), against about 3 minutes with its runs side by side. Its
+figures are the same: the specification pass on 4 cores (`taskset -c 0-3`
+and `-c 4-7`, signoff counting 4) wrote the same table and the same
+values.csv with the old and the new bench, and took 1686 s with the old and
+1579 s with the new, because no run then waits for a share of a core.
+
+The time-outs of the channel, transfer and flow benches were 20, 10 and 20
+minutes, about twice the transfer run's and four times the others' length
+alone on one core here. They are now 30 minutes, at least five times each
+run alone, and the model bench keeps its 45.
 
 ## 11 Wake-up at the high supply
 
