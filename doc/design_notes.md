@@ -587,8 +587,16 @@ values.csv with the old and the new bench, and took 1686 s with the old and
 
 The time-outs of the channel, transfer and flow benches were 20, 10 and 20
 minutes, about twice the transfer run's and four times the others' length
-alone on one core here. They are now 30 minutes, at least five times each
-run alone, and the model bench keeps its 45.
+alone on one core here. With signoff counting 8 cores on 2 (`taskset -c 0,1`
+and `-c 2,3`, `-j 8`), the nine channel runs that start together took 1253
+to 1356 s each with the new bench, over 20 minutes, and with the old bench
+and time-outs the same runs ended at 20 minutes with no outputs (that pass
+was stopped there). In the new bench's pass the flow took 1275 s and the
+transfer runs up to 576 s, over and near their old 20 and 10 minutes. The
+time-outs are now 30 minutes, at least five times each run alone, and the
+model bench keeps its 45 (its runs took 1342 to 1444 s there). That pass
+ended OPEN in 3422 s, with only the two pending trim rows failing, at their
+figures of CI.
 
 ## 11 Wake-up at the high supply
 
