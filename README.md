@@ -57,15 +57,15 @@ rows with their worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 figures are from one run of `.ci/run` (that is, `make check`, with
 `signoff run` on signoff/lewt.toml, lewt_bias_core.toml, lewt_crossing.toml,
 lewt_mirror_bank.toml and lewt_trim.toml) on a clean clone of the commit
-that added the dem input to the logic, on 2026-12-24, which took 33.3
-minutes on 8 cores: 22.0 minutes in the specification pass of
-signoff/lewt.toml and 9.2 in its four planted faults. That is over the 30
-minutes aimed at. The last run before the trim arithmetic, earlier the same
-day, took 25.8 minutes (18.5 and 6.3), and the runs of the trim arithmetic
-took 30.6 to 33.1 minutes (design notes, section 13.5). Every row of this run
-has the value of the last run of the trim arithmetic except the logic's
-setup and hold slack, and every row that it shares with the run before the
-trim arithmetic has that run's value except the same two.
+that runs the model bench's ngspice decks one after another, on 2026-12-25,
+which took 28.5 minutes on 8 cores: 15.5 minutes in the specification pass
+of signoff/lewt.toml and 11.7 in its four planted faults. Every value in
+the table is also that of the run of the commit that added the dem input to
+the logic, on 2026-12-24, which took 33.3 minutes (22.0 and 9.2), and the
+specification pass on 4 cores wrote the same values.csv with the model
+bench's runs side by side and one after another (design notes, section
+10.4). The runs of the trim arithmetic took 30.6 to 33.1 minutes (design
+notes, section 13.5).
 The model bench runs its ngspice decks one after another, on the one core
 that signoff counts for it, about 5.5 minutes a run at tt (design notes,
 section 10.4). It runs twice at each corner and three more times for each

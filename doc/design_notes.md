@@ -598,6 +598,13 @@ model bench keeps its 45 (its runs took 1342 to 1444 s there). That pass
 ended OPEN in 3422 s, with only the two pending trim rows failing, at their
 figures of CI.
 
+On all 8 cores a clean-clone `.ci/run` of the change took 28.5 minutes
+(1711 s), against 31.4 and 33.3 minutes for the last two runs before it. Its
+specification pass took 932 s and its four planted faults 704 s, against
+478 and 552 s for the faults of those two runs, because each model fault's
+three model bench runs now take one core each for about 5.5 minutes, where
+they took about 3 minutes on up to four.
+
 ## 11 Wake-up at the high supply
 
 ### 11.1 Failure
@@ -1128,8 +1135,8 @@ machine with processes left by a stopped run. Run side by side on an idle
 machine, the model bench's channel deck (tt) of the last run before the trim
 arithmetic and of this one took 153 and 155 s, so the deck with the new ports
 is not the cause. The post-processing of a model bench grew from 8 to 21 s
-with the trim procedure. The cause of the rest was not found, and CI is over
-the 30 minutes aimed at.
+with the trim procedure. The cause of the rest was not found. With the model
+bench's runs one after another (section 10.4) CI took 28.5 minutes.
 
 ### 13.6 Icarus and a concatenation in $isunknown
 
