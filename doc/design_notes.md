@@ -497,8 +497,8 @@ Three causes, and what was done:
   out; model_transfer takes its balance current and its I_TEMP and I_VBE from
   the bench's sweep at the transfer temperature. At 27 C that sweep value is
   interpolated between 25 and 30 C, 0.008 fC a period away from the copy's.
-- The runs went one after another. They still do, because signoff counts a
-  command bench as one core (section 10.4).
+- The runs went one after another, and still do: signoff counts a command
+  bench as one core (section 10.4).
 - The conversion ran with the trapezoidal rule at 2 ns (8.4). Gear
   integration at 5 ns gave the same bits, t_bit within 0.4 ns, transition
   charges within 0.3 fC and a transistor balance within 0.004 count at all
@@ -514,8 +514,8 @@ and ff_hot. Five clean-clone runs of `.ci/run` then took 24, 27, 29, 29 and
 21 minutes, with the same figures; the fifth spent 15.4 minutes in the
 specification pass of signoff/lewt.toml and 4.9 in its planted faults. The
 same runs took longer in the later passes (the channel run at tt 157 to
-210 s), and the third had other simulations beside it. The margin to 30 minutes is thin. The end of the specification
-pass is the three transfer runs, which signoff starts last, after the model
+210 s), and the third had other simulations beside it. The end of the
+specification pass is the three transfer runs, which signoff starts last, after the model
 bench's runs. Listing the benches longest first in lewt.toml did not change
 that order, and was undone. The transfer deck by Gear integration at 5 ns
 took 283 to 299 s for its three temperatures with other runs beside it,
@@ -570,7 +570,7 @@ the six model bench runs of the specification pass overlapped. Where the
 machine's cores are fewer or slower than signoff counts, the benches beside
 them slowed towards their time-outs. With signoff counting 8 cores on 4 of
 this machine's (`taskset -c 0-3 signoff run signoff/lewt.toml --only spec
--j 8`), 23 ngspice runs stood on the 4 cores, and the channel run started
+-j 8`), 22 ngspice runs stood on the 4 cores, and the channel run started
 20 mV below the threshold took 912 s against the bench's 20-minute time-out;
 it takes 268 s with a core of its own.
 
@@ -579,7 +579,7 @@ front-end sweeps, the transfer runs at -40, 27 and 85 C, then the channel
 conversion. A run at tt with one core of its own took 5.5 minutes
 (`taskset -c 2 signoff sim signoff/lewt.toml model --corner tt --at
 temp=27`: sweeps 31 s, transfer runs 45 to 51 s, channel conversion 134 s,
-the rest Icarus), against about 3 minutes with its runs side by side. Its
+the rest Icarus and the bench's arithmetic), against about 3 minutes with its runs side by side. Its
 figures are the same: the specification pass on 4 cores (`taskset -c 0-3`
 and `-c 4-7`, signoff counting 4) wrote the same table and the same
 values.csv with the old and the new bench, and took 1686 s with the old and
